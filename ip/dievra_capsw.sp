@@ -13,7 +13,8 @@ Cbp  bp vss {0.02*2e-15*side*side}
 * Cbp: bottom-plate estimate, 2% of the MIM from metal3 area and fringe
 
 XMs  bp en_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 W={10*nfs} L=0.5 nf={nfs}
-+ ad={0.29*10*nfs} as={0.29*10*nfs} pd={2*10.58*nfs} ps={2*10.58*nfs}
++ ad={0.29*10*int((nfs+1)/2)} as={0.29*10*int((nfs+2)/2)}
++ pd={2*10.29*int((nfs+1)/2)} ps={2*10.29*int((nfs+2)/2)}
 * Ms: 5 V device for the drain swing; width set per section by its Q
 
 XRb  bp en_pa_b vss sky130_fd_pr__res_high_po_0p35 l=20

@@ -3,17 +3,20 @@
 * ============================================================================
 * nf1 counts 2 um fingers of M1, the unit of the bias mirror, so the segment
 * current is nf1 times the mirror's unit current. nf2 counts 8 um fingers of
-* M2. Segment A takes nf1 = 106, segment B nf1 = 94 (split 0.53).
+* M2. Segment A takes nf1 = 106, segment B nf1 = 94 (split 0.53). Junctions
+* count shared diffusions, one drain strip for every two fingers.
 
 .subckt dievra_segment drain rfg vbn vcas en_pa en_pa_b vdd_pa vss nf1=106 nf2=53
 
 * Output devices
 XM1 x    g1 vss vss sky130_fd_pr__nfet_01v8 W={2*nf1} L=0.15 nf={nf1}
-+ ad={0.29*2*nf1} as={0.29*2*nf1} pd={2*(2+0.58)*nf1} ps={2*(2+0.58)*nf1}
++ ad={0.29*2*int((nf1+1)/2)} as={0.29*2*int((nf1+2)/2)}
++ pd={2*(2+0.29)*int((nf1+1)/2)} ps={2*(2+0.29)*int((nf1+2)/2)}
 * M1: 2 um fingers match the mirror's unit finger; 400 um in all keeps Vds1
 * near 0.15 V at 40 mA peak, ss_hot
 XM2 drain g2 x vss sky130_fd_pr__nfet_g5v0d10v5 W={8*nf2} L=0.5 nf={nf2}
-+ ad={0.29*8*nf2} as={0.29*8*nf2} pd={2*(8+0.58)*nf2} ps={2*(8+0.58)*nf2}
++ ad={0.29*8*int((nf2+1)/2)} as={0.29*8*int((nf2+2)/2)}
++ pd={2*(8+0.29)*int((nf2+1)/2)} ps={2*(8+0.29)*int((nf2+2)/2)}
 * M2: 5 V device for the 4.4 V drain peak; 800 um in all gives a knee of
 * 0.48 V at 40 mA, ss_hot, with vcas at 2.1 V
 
@@ -25,7 +28,7 @@ Cbp rfg vss {0.02*2e-15*14*nf1}
 * capacitance, put on the driven side
 
 * M1 gate feed from vbn
-XSn vbn vbn_sw en_pa vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XSn vbn_sw en_pa vbn vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Sn: no DC current, only charges Cc; 2.5 V gate drive keeps it on at ss_cold
 XRg vbn_sw g1 vss sky130_fd_pr__res_high_po_0p35 l=4.6

@@ -124,10 +124,15 @@ def read_waveforms(path):
         raise LoadlineError(f"{path}: fewer than two samples")
 
     table = np.array(rows)
-    waves = {name: table[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise LoadlineError(f"{path}: time does not increase monotonically")
-    return waves
+    step = np.diff(table[:, names.index("time")])
+    if np.any(step < 0):
+        raise LoadlineError(f"{path}: time runs backwards")
+
+    # ngspice can write a breakpoint twice; keep the later sample
+    table = table[np.append(step > 0, True)]
+    if len(table) < 2:
+        raise LoadlineError(f"{path}: fewer than two distinct time points")
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def _is_number(text):

@@ -53,6 +53,12 @@ dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean
 
+# The clock pin is buffered once so the flops switch on a sharp internal
+# edge. Fed straight from a 1 ns pin ramp, the counter's Q-to-D paths cleared
+# the master latch by only about 0.2 ns on transistors at tt.
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
+
 # Every output gets its own buffer, which also splits outputs that the
 # optimiser merged onto one net.
 iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X

@@ -1,0 +1,166 @@
+* ============================================================================
+* chain.inc                  power-up, sequence, idle and tone on dievra
+* ============================================================================
+* The including deck sets rhi (1 for the high range), the codes dcode and
+* pcode of that range and their bits. A copy of dievra_analog with its pins
+* held at those codes gives the reference gain.
+
+.include $ROOT/build/ctrl/dievra_ctrl.spice
+.include $ROOT/ip/dievra_core.sp
+.include $ROOT/ip/dievra_analog.sp
+.include $ROOT/ip/dievra.sp
+
+.param t_ramp = 200n
+.param t_reset = 300n
+.param t_enable = 400n
+.param t_tone = 1.8u
+.param t_stop = {t_tone + 12n}
+.param freq = 2.44G
+.param vrf_amp = {sqrt(8*50*1e-3*10^(-20/10))}
+
+* Supplies, ramped
+Vdd  vdd    0 pwl(0 0 {t_ramp} {vdd})
+Vpa  vdd_pa 0 pwl(0 0 {t_ramp} {vdd_pa})
+
+* Reference current, ramped with vdd, 1 Mohm source resistance
+Iref 0 iref pwl(0 0 {t_ramp} 100u)
+Rref iref 0 1Meg
+
+* Clock, 32 MHz with 1 ns edges
+Vclk lclk 0 pulse(0 {vdd} 50n 1n 1n 14.625n 31.25n)
+Rclk lclk clk 100
+
+* Logic pins through 1 kohm
+Vrst lrst 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vdd})
+Vtx  ltx  0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd})
+Vrng lrng 0 {vdd*rhi}
+Rrst lrst rst_n    1k
+Rtx  ltx  tx_en    1k
+Rrng lrng range_hi 1k
+Cready ready 0 20f
+
+* RF, 50 ohm source and load with 100 fF pads; the tone starts at t_tone
+Vrf   src 0 dc 0 sin(0 {vrf_amp} {freq} {t_tone})
+Rsrc  src rf_in 50
+Cpin  rf_in 0 100f
+Cpout rf_out 0 100f
+Rload rf_out 0 50
+
+Xdut rf_in rf_out iref clk rst_n tx_en range_hi ready vdd vdd_pa 0 dievra
+
+* Reference copy of the analog top, its pins held at the same codes
+Iref_r 0 iref_r pwl(0 0 {t_ramp} 100u)
+Rref_r iref_r 0 1Meg
+Vb_r   lb_r  0 pwl(0 0 {t_ramp} {vdd})
+Vs0_r  ls0_r 0 pwl(0 0 {t_ramp} {vdd})
+Vs1_r  ls1_r 0 pwl(0 0 {t_ramp} {vdd*rhi})
+Vd0_r  ld0_r 0 pwl(0 0 {t_ramp} {vdd*dbit0})
+Vd1_r  ld1_r 0 pwl(0 0 {t_ramp} {vdd*dbit1})
+Vd2_r  ld2_r 0 pwl(0 0 {t_ramp} {vdd*dbit2})
+Vp0_r  lp0_r 0 pwl(0 0 {t_ramp} {vdd*pbit0})
+Vp1_r  lp1_r 0 pwl(0 0 {t_ramp} {vdd*pbit1})
+Rb_r   lb_r  b_r  1k
+Rs0_r  ls0_r s0_r 1k
+Rs1_r  ls1_r s1_r 1k
+Rd0_r  ld0_r d0_r 1k
+Rd1_r  ld1_r d1_r 1k
+Rd2_r  ld2_r d2_r 1k
+Rp0_r  lp0_r p0_r 1k
+Rp1_r  lp1_r p1_r 1k
+Vrf_r  src_r 0 dc 0 sin(0 {vrf_amp} {freq} {t_tone})
+Rsrc_r src_r rf_in_r 50
+Cpin_r  rf_in_r 0 100f
+Cpout_r rf_out_r 0 100f
+Rload_r rf_out_r 0 50
+Xref rf_in_r rf_out_r iref_r b_r s0_r s1_r d0_r d1_r d2_r p0_r p1_r vdd vdd_pa 0
++ dievra_analog
+
+.csparam f0 = {freq}
+.csparam t_tone = {t_tone}
+.csparam t_stop = {t_stop}
+.csparam amp = {vrf_amp}
+.csparam vdd_nom = {vdd}
+.csparam dcode = {dcode}
+.csparam pcode = {pcode}
+.csparam rhi = {rhi}
+
+.control
+set num_threads=1
+option noinit
+save v(ready) v(rf_out) v(rf_in) v(rf_out_r) i(vpa) i(vdd) v(xdut.xanalog.vbn) v(xdut.xanalog.vcas)
++ v(xdut.xanalog.drain) v(xdut.dbank0) v(xdut.dbank1) v(xdut.dbank2) v(xdut.pbank0)
++ v(xdut.pbank1) v(xdut.seg_en0) v(xdut.seg_en1) v(xdut.bias_en)
++ v(xdut.xanalog.xchoke.m)
+tran 1n $&t_stop
+
+* ----------------------------------------------------------------------------
+* Sequence
+* ----------------------------------------------------------------------------
+let half = vdd_nom/2
+meas tran t_ready WHEN v(ready)=$&half RISE=1
+let t_idle0 = t_ready + 50n
+let t_idle1 = t_ready + 250n
+let t_late = t_tone - 50n
+
+* Pins after ready, as codes
+meas tran vd0 FIND v(xdut.dbank0) AT=$&t_late
+meas tran vd1 FIND v(xdut.dbank1) AT=$&t_late
+meas tran vd2 FIND v(xdut.dbank2) AT=$&t_late
+meas tran vp0 FIND v(xdut.pbank0) AT=$&t_late
+meas tran vp1 FIND v(xdut.pbank1) AT=$&t_late
+meas tran vs1 FIND v(xdut.seg_en1) AT=$&t_late
+let dpin = (vd0 gt half) + 2*(vd1 gt half) + 4*(vd2 gt half)
+let ppin = (vp0 gt half) + 2*(vp1 gt half)
+let codes_ok = (dpin eq dcode) & (ppin eq pcode) & ((vs1 gt half) eq rhi)
+
+* Bias and output-stage current settled between the idle window's ends
+let ichoke = (v(xdut.xanalog.xchoke.m) - v(xdut.xanalog.drain))/(0.05*30)
+meas tran i_a FIND ichoke AT=$&t_idle0
+meas tran i_b FIND ichoke AT=$&t_late
+meas tran vcas_a FIND v(xdut.xanalog.vcas) AT=$&t_idle0
+meas tran vcas_b FIND v(xdut.xanalog.vcas) AT=$&t_late
+meas tran vbn_a FIND v(xdut.xanalog.vbn) AT=$&t_idle0
+meas tran vbn_b FIND v(xdut.xanalog.vbn) AT=$&t_late
+let i_floor = 8m + 7m*rhi
+let settled = (abs(i_a - i_b) lt 0.02*i_b) & (abs(vcas_a - vcas_b) lt 5m)
+let settled = settled & (abs(vbn_a - vbn_b) lt 5m) & (i_b gt i_floor)
+let started = (t_idle1 lt t_late) & settled
+
+* ----------------------------------------------------------------------------
+* Idle and tone
+* ----------------------------------------------------------------------------
+meas tran idle_max MAX v(rf_out) from=$&t_idle0 to=$&t_late
+meas tran idle_min MIN v(rf_out) from=$&t_idle0 to=$&t_late
+let idle = 1e3*max(abs(idle_max), abs(idle_min))
+
+let period = 1/f0
+let t1 = t_stop - 4*period
+let vc = v(rf_out)*cos(2*pi*f0*(time - t_tone))
+let vs = v(rf_out)*sin(2*pi*f0*(time - t_tone))
+meas tran oc INTEG vc from=$&t1 to=$&t_stop
+meas tran os INTEG vs from=$&t1 to=$&t_stop
+let a1 = 2*oc/(4*period)
+let b1 = 2*os/(4*period)
+let pout = (a1^2 + b1^2)/(2*50)
+let pav = amp^2/(8*50)
+let gain = 10*log10(pout/pav)
+let vc = v(rf_out_r)*cos(2*pi*f0*(time - t_tone))
+let vs = v(rf_out_r)*sin(2*pi*f0*(time - t_tone))
+meas tran rc INTEG vc from=$&t1 to=$&t_stop
+meas tran rs INTEG vs from=$&t1 to=$&t_stop
+let a1 = 2*rc/(4*period)
+let b1 = 2*rs/(4*period)
+let gain_ref = 10*log10((a1^2 + b1^2)/(2*50)/pav)
+let gain_err = abs(gain - gain_ref)
+
+let ready_ns = 1e9*t_ready
+let ichoke_ma = 1e3*i_b
+echo "ready_ns = $&ready_ns"
+echo "ichoke_ma = $&ichoke_ma"
+echo "codes_ok = $&codes_ok"
+echo "started = $&started"
+echo "idle_mv = $&idle"
+echo "gain_db = $&gain"
+echo "gain_ref_db = $&gain_ref"
+echo "gain_err_db = $&gain_err"
+.endc

@@ -1,0 +1,57 @@
+* ============================================================================
+* dievra_core.sp             drawn core of the Dievra driver
+* ============================================================================
+* The M2 drains sit alone on drain; the drain bank and Cblk sit on dtune, so
+* that an ammeter can be placed between the two pins.
+
+.subckt dievra_core rf_in rf_out drain dtune coil vbn vcas bias_en seg_en0
++ seg_en1 dbank0 dbank1 dbank2 pbank0 pbank1 vdd vdd_pa vss
+
+* Pre-driver
+Xpre rf_in rfd bias_en vdd vss dievra_predriver
+
+* Level shifters
+Xls_sa seg_en0 en_sa en_sa_b vdd vdd_pa vss dievra_shifter
+Xls_sb seg_en1 en_sb en_sb_b vdd vdd_pa vss dievra_shifter
+Xls_d0 dbank0  en_d0 en_d0_b vdd vdd_pa vss dievra_shifter
+Xls_d1 dbank1  en_d1 en_d1_b vdd vdd_pa vss dievra_shifter
+Xls_d2 dbank2  en_d2 en_d2_b vdd vdd_pa vss dievra_shifter
+Xls_p0 pbank0  en_p0 en_p0_b vdd vdd_pa vss dievra_shifter
+Xls_p1 pbank1  en_p1 en_p1_b vdd vdd_pa vss dievra_shifter
+
+* Output segments, 53 and 47 percent
+Xseg_a drain rfd vbn vcas en_sa en_sa_b vdd_pa vss dievra_segment nf1=106 nf2=53
+Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=94  nf2=47
+
+* Drain bank, binary steps of about 0.1 pF
+* Each switch's off capacitance is 0.24 of its MIM, which keeps the all-off
+* baseline near 0.17 pF at the cost of an on-section Q of about 13.
+Xdb0 dtune en_d0 en_d0_b vss dievra_capsw side=7.9  nfs=6
+Xdb1 dtune en_d1 en_d1_b vss dievra_capsw side=11.1 nfs=13
+Xdb2 dtune en_d2 en_d2_b vss dievra_capsw side=15.7 nfs=26
+
+* DC block to the series coil
+XCblk dtune coil sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* Cblk: 10 pF, 6.5 ohm at 2.44 GHz; its bottom plate adds to the drain's shunt
+* C, so it is not made larger
+Cblk_bp coil vss 0.2p
+* Cblk_bp: 2% bottom-plate estimate, on the coil side
+
+* Port bank
+Xpb0 rf_out en_p0 en_p0_b vss dievra_capsw side=16.4 nfs=44
+* pb0: 0.54 pF MIM, Coff 0.35 of it for an on-Q of 20; the 0.4 pF step
+* brackets the high range's line on the flat part of R against C
+Xpb1 rf_out en_p1 en_p1_b vss dievra_capsw side=36.1 nfs=151
+* pb1: 2.6 pF MIM for the low range; Coff at a quarter of it keeps the
+* on-Q near 14 while the off section adds 0.52 pF to the high range
+
+* DC path at the port
+XRdc rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=9.2
+* Rdc: 10 kohm keeps rf_out at 0 V, 200 times the port
+
+* Wire loads
+Cw_dtune dtune vss 30f
+Cw_rfout rf_out vss 30f
+Cw_rfd rfd vss 20f
+
+.ends dievra_core

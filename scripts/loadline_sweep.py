@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+# ============================================================================
+# scripts/loadline_sweep.py  loadline code search over corners and band edges
+# ============================================================================
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+EDGES   = ("2.40G", "2.48G")
+RANGES  = ("hi", "lo")
+
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+RUN_SECONDS = 1800
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_bench(config, corner, edge):
+    command = ["signoff", "sim", config, "loadline", "--corner", corner, "--at", f"freq={edge}"]
+    try:
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        return {}, f"no result after {RUN_SECONDS} s"
+    output = run.stdout + run.stderr
+
+    # signoff prints one line for the run: "loadline CORNER freq=F: a=1, b=2" or its failure
+    lines = [line for line in output.splitlines() if line.startswith(f"loadline {corner}")]
+    if run.returncode != 0 and not lines:
+        return {}, f"signoff sim exited with {run.returncode}: {output.strip()[-300:]}"
+    if not lines:
+        return {}, "no result line from signoff sim"
+    text = lines[-1].split(":", 1)[1].strip()
+    figures = {name: float(value) for name, value in FIGURE.findall(text)}
+    if "code_room" not in figures:
+        return figures, text
+    return figures, None
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def format_row(corner, edge, name, figures):
+    def value(key, digits):
+        return f"{figures[key]:.{digits}f}" if key in figures else "-"
+
+    return [corner, edge, name,
+            f"{value(f'dbank_{name}', 0)} / {value(f'pbank_{name}', 0)}",
+            value(f"r_{name}_ohm", 0), value(f"vmin_{name}_v", 2), value(f"vmax_{name}_v", 2),
+            value(f"imax_{name}_ma", 1), value(f"loop_{name}", 3), value("code_room", 0)]
+
+
+def rst_table(head, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(head, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(head, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+              for row in rows]
+    return lines + [rule]
+
+
+def write_record(path, command, started, results):
+    head = ["Corner", "Edge", "Range", "dbank / pbank", "R (ohm)", "Vmin (V)", "Vmax (V)",
+            "Imax (mA)", "Loop", "Room"]
+    rows, failures = [], []
+    for (corner, edge), (figures, failure) in results.items():
+        if failure:
+            failures.append(f"- {corner} at {edge}: {failure}")
+            continue
+        rows += [format_row(corner, edge, name, figures) for name in RANGES]
+
+    text = [
+        "Loadline code search",
+        "====================",
+        "",
+        "1. Run",
+        "------",
+        "",
+        "The bank codes are searched on the intrinsic loadline of the output stage at each",
+        "corner and band edge. In each range every drain-bank and port-bank code is simulated.",
+        "The drain-bank code that gives the least loop area is kept for each port-bank code,",
+        "and of those the one whose resistance is nearest the Cripps line from a 0.5 V knee",
+        "is chosen. The record below was written by the command",
+        f"``{command}`` on {started:%Y-%m-%d}, on the schematic netlists.",
+        "",
+        "2. Results",
+        "----------",
+        "",
+        "The table gives the chosen codes and the line at the drive that swings the",
+        "intrinsic current to 95% of its quiescent value. Room is the least distance of a",
+        "chosen code from either end of its bank.",
+        "",
+    ]
+    text += rst_table(head, rows) if rows else ["No run gave a result."]
+    text += ["", "3. Failures", "-----------", ""]
+    text += failures if failures else ["Every run gave a result."]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loadline code search over corners and band edges.")
+    parser.add_argument("--config", default="signoff/dievra.toml")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--edges", nargs="+", default=list(EDGES))
+    parser.add_argument("--record", default="doc/loadline.rst")
+    arguments = parser.parse_args(argv)
+
+    started = datetime.datetime.now(datetime.timezone.utc)
+    command = "python3 scripts/loadline_sweep.py"
+    if arguments.config != "signoff/dievra.toml":
+        command += f" --config {arguments.config}"
+    if arguments.corners != list(CORNERS):
+        command += " --corners " + " ".join(arguments.corners)
+    if arguments.edges != list(EDGES):
+        command += " --edges " + " ".join(arguments.edges)
+
+    # One corner at a time, since each bench runs both ranges at once
+    results = {}
+    for corner in arguments.corners:
+        for edge in arguments.edges:
+            figures, failure = run_bench(arguments.config, corner, edge)
+            results[(corner, edge)] = (figures, failure)
+            print(f"{corner} {edge}: {failure or ', '.join(f'{k}={v:g}' for k, v in figures.items())}",
+                  flush=True)
+
+    write_record(ROOT / arguments.record, command, started, results)
+    return 1 if any(failure for _, failure in results.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,215 @@
+# ============================================================================
+# tests/test_loadline.py     loadline measurement against known decks
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure.loadline import (
+    COLUMNS,
+    LoadlineError,
+    analyse,
+    main,
+    parse_spice_number,
+    read_waveforms,
+    worst,
+)
+
+CASES = Path(__file__).parent / "cases" / "loadline"
+NOMINAL_OHM = 100.0
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+
+# ----------------------------------------------------------------------------
+# Deck runner
+# ----------------------------------------------------------------------------
+
+def simulate(folder, deck="resonated.cir", **params):
+    text = (CASES / deck).read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}",
+                              text, flags=re.MULTILINE)
+        assert count == 1, f"no .param {name} in {deck}"
+    (folder / deck).write_text(text)
+
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "loadline.dat"
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("nominal"))
+
+
+def rewrite(source, target, edit):
+    lines = source.read_text().splitlines()
+    target.write_text("\n".join(edit(lines)) + "\n")
+    return target
+
+
+# ----------------------------------------------------------------------------
+# Known line
+# ----------------------------------------------------------------------------
+
+@needs_ngspice
+def test_resonated_resistor_gives_its_slope(nominal):
+    line = analyse(nominal)
+    assert line.r_ohm == pytest.approx(NOMINAL_OHM, rel=0.02)
+    assert line.loop < 0.01
+    assert line.cap_gain == pytest.approx(1.0, abs=0.02)
+
+    # 18 mA peak about 20 mA into 100 ohm from 2.5 V
+    assert line.imax == pytest.approx(38e-3, rel=0.02)
+    assert line.imin == pytest.approx(2e-3, rel=0.1)
+    assert line.vmin == pytest.approx(0.7, abs=0.04)
+    assert line.vmax == pytest.approx(4.3, abs=0.04)
+
+
+@needs_ngspice
+def test_double_resistor_is_not_nominal(tmp_path):
+    line = analyse(simulate(tmp_path, rload=2 * NOMINAL_OHM, ipeak="9m"))
+    assert line.r_ohm == pytest.approx(2 * NOMINAL_OHM, rel=0.02)
+    assert line.r_ohm != pytest.approx(NOMINAL_OHM, rel=0.02)
+
+
+@needs_ngspice
+def test_detuned_drain_opens_the_loop(tmp_path, nominal):
+    closed = analyse(nominal).loop
+    line = analyse(simulate(tmp_path, lres="{1.3/((2*3.14159265358979*freq)**2*cdev)}"))
+    assert line.loop > 0.1
+    assert line.loop > 10 * closed
+
+
+@needs_ngspice
+def test_command_line_prints_figures(nominal, capsys):
+    assert main([str(nominal)]) == 0
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)$", capsys.readouterr().out, re.MULTILINE))
+    assert float(printed["r_ohm"]) == pytest.approx(NOMINAL_OHM, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Capacitor check
+# ----------------------------------------------------------------------------
+
+@needs_ngspice
+def test_swapped_capacitor_sign_fails(tmp_path):
+    waves = simulate(tmp_path, neg_sign=1, pos_sign=-1)
+    with pytest.raises(LoadlineError, match="wrong sign"):
+        analyse(waves)
+
+
+@needs_ngspice
+def test_missing_capacitor_fails(tmp_path):
+    waves = simulate(tmp_path, neg_sign=0, pos_sign=0)
+    with pytest.raises(LoadlineError, match="missing"):
+        analyse(waves)
+
+
+@needs_ngspice
+def test_doubled_c_op_fails(tmp_path):
+    waves = simulate(tmp_path, cop="{2*cdev}")
+    with pytest.raises(LoadlineError, match="times -C_op"):
+        analyse(waves)
+
+
+@needs_ngspice
+def test_zero_c_op_fails(tmp_path):
+    waves = simulate(tmp_path, cop=0)
+    with pytest.raises(LoadlineError, match="C_op is 0"):
+        analyse(waves)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+
+@needs_ngspice
+@pytest.mark.parametrize("column", COLUMNS)
+def test_missing_probe_fails(tmp_path, nominal, column):
+    def drop(lines):
+        index = lines[0].split().index(column)
+        return [" ".join(field for number, field in enumerate(line.split()) if number != index)
+                for line in lines]
+
+    with pytest.raises(LoadlineError, match="missing probe"):
+        analyse(rewrite(nominal, tmp_path / "dropped.dat", drop))
+
+
+@needs_ngspice
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:1] + [lines[5][:20]] + lines[1:], "fields"),
+    (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:], "non-numeric"),
+    (lambda lines: lines[:9] + [" ".join(["nan"] * 5)] + lines[10:], "non-finite"),
+    (lambda lines: lines[1:], "no column names"),
+    (lambda lines: lines[:1] + lines[1:][::-1], "backwards"),
+    (lambda lines: lines[:40], "too few periods"),
+    (lambda lines: [lines[0]], "fewer than two"),
+    (lambda lines: [], "empty"),
+])
+def test_garbled_file_fails(tmp_path, nominal, edit, message):
+    with pytest.raises(LoadlineError, match=message):
+        analyse(rewrite(nominal, tmp_path / "garbled.dat", edit))
+
+
+def test_binary_file_fails(tmp_path):
+    garbage = tmp_path / "binary.dat"
+    garbage.write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(LoadlineError):
+        read_waveforms(garbage)
+
+
+def test_absent_file_fails(tmp_path):
+    with pytest.raises(LoadlineError, match="no such"):
+        analyse(tmp_path / "absent.dat")
+    assert main([str(tmp_path / "absent.dat")]) == 1
+
+
+def test_repeated_scale_fails(tmp_path):
+    repeated = tmp_path / "repeated.dat"
+    repeated.write_text("time v_drain time i_term time i_amm time c_op\n" + "0 1 0 2 0 3 0 4\n" * 3)
+    with pytest.raises(LoadlineError, match="wr_singlescale"):
+        read_waveforms(repeated)
+
+
+# ----------------------------------------------------------------------------
+# Worst pick and numbers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[0.02, 0.30], [0.30, 0.02]])
+def test_worst_loop_in_both_orders(values):
+    figures = dict(zip(["tt", "ss_hot"], values))
+    key, value = worst(figures)
+    assert value == 0.30
+    assert figures[key] == 0.30
+
+
+@pytest.mark.parametrize("values", [[97.0, 112.0], [112.0, 97.0]])
+def test_worst_smallest_in_both_orders(values):
+    key, value = worst(values, larger_is_worse=False)
+    assert value == 97.0
+    assert values[key] == 97.0
+
+
+@pytest.mark.parametrize("figures", [{}, {"tt": float("nan")}, {"tt": 1.0, "ss_hot": None}])
+def test_worst_of_bad_figures_fails(figures):
+    with pytest.raises(LoadlineError):
+        worst(figures)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2.44G", 2.44e9), ("2.4g", 2.4e9), ("2.48e9", 2.48e9), ("10meg", 1e7), ("5p", 5e-12),
+])
+def test_spice_numbers(text, value):
+    assert parse_spice_number(text) == pytest.approx(value)
+
+
+def test_bad_spice_number_fails():
+    with pytest.raises(LoadlineError):
+        parse_spice_number("fast")
