@@ -91,7 +91,7 @@ save v(ready) v(rf_out) v(rf_in) v(rf_out_r) i(vpa) i(vdd) v(xdut.xanalog.vbn) v
 + v(xdut.xanalog.drain) v(xdut.dbank0) v(xdut.dbank1) v(xdut.dbank2) v(xdut.pbank0)
 + v(xdut.pbank1) v(xdut.seg_en0) v(xdut.seg_en1) v(xdut.bias_en)
 + v(xdut.xanalog.xchoke.m)
-tran 1n $&t_stop
+tran 0.5n $&t_stop
 
 * ----------------------------------------------------------------------------
 * Sequence

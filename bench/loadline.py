@@ -22,7 +22,7 @@ from measure.loadline import LoadlineError, analyse, parse_spice_number  # noqa:
 
 DBANK_BITS      = 3
 PBANK_BITS      = 2
-KNEE_V          = 0.5
+KNEE_V          = 0.8
 SWING           = 0.95
 PROBE_AMP_V     = 0.02
 DRIVE_STEPS     = 3

@@ -45,6 +45,15 @@ while range < 2
   let g_min = vecmin(gain)
   let s11_max = vecmax(s11)
   let s22_max = vecmax(db(S_2_2))
+  if range = 0
+    echo "gain_hi_db = $&g_min"
+    echo "s11_hi_db = $&s11_max"
+    echo "s22_hi_db = $&s22_max"
+  else
+    echo "gain_lo_db = $&g_min"
+    echo "s11_lo_db = $&s11_max"
+    echo "s22_lo_db = $&s22_max"
+  end
 
 * ----------------------------------------------------------------------------
 * Stability, 0.1 to 10 GHz
@@ -54,17 +63,10 @@ while range < 2
   let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + delta^2)/(2*mag(S_1_2*S_2_1))
   let k_min = vecmin(k)
   let d_max = vecmax(delta)
-
   if range = 0
-    echo "gain_hi_db = $&g_min"
-    echo "s11_hi_db = $&s11_max"
-    echo "s22_hi_db = $&s22_max"
     echo "k_hi = $&k_min"
     echo "delta_hi = $&d_max"
   else
-    echo "gain_lo_db = $&g_min"
-    echo "s11_lo_db = $&s11_max"
-    echo "s22_lo_db = $&s22_max"
     echo "k_lo = $&k_min"
     echo "delta_lo = $&d_max"
   end

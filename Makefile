@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# Makefile                   build, benches and sign-off of Dievra
+# ----------------------------------------------------------------------------
+
+CONFIG   := signoff/dievra.toml
+PDK_ROOT ?= /opt/pdk
+LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BENCHES  := dc sparams pout_hi pout_lo chain chain_lo coil predriver bias loadline
+CORNERS  := tt ss_hot ss_cold ff_cold
+CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
+
+export PDK_ROOT
+
+.PHONY: all build test loadline sweep sparams layout pex model clean
+
+# ----------------------------------------------------------------------------
+# Main job: build, every bench at tt, results
+# ----------------------------------------------------------------------------
+
+all: build
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@python3 scripts/results.py $(BENCHES)
+
+build: $(CTRL)
+
+# ----------------------------------------------------------------------------
+# Sequencer netlist and bank codes
+# ----------------------------------------------------------------------------
+
+build/ctrl/dievra_ctrl.json: rtl/ctrl.sv rtl/synth.tcl rtl/cells.txt
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp CTRL_LIBERTY=$(LIBERTY) CTRL_CELLS=rtl/cells.txt CTRL_OUT=build/ctrl \
+	    yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+build/ctrl/dievra_ctrl.spice: build/ctrl/dievra_ctrl.json scripts/netlist_ctrl.py
+	python3 scripts/netlist_ctrl.py $< $@
+
+build/ctrl/codes.inc: rtl/ctrl.sv scripts/codes_inc.py
+	@mkdir -p build/ctrl
+	python3 scripts/codes_inc.py $< $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off, as CI runs them
+# ----------------------------------------------------------------------------
+
+test: build
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Recorded sweeps
+# ----------------------------------------------------------------------------
+
+loadline: build
+	python3 scripts/loadline_sweep.py --config $(CONFIG)
+
+sweep: build
+	python3 scripts/record.py --config $(CONFIG) --record doc/sweep.rst \
+	    --benches pout_hi pout_lo --corners $(CORNERS) --at 2.40G 2.44G 2.48G
+
+sparams: build
+	python3 scripts/record.py --config $(CONFIG) --record doc/sparams.rst \
+	    --benches sparams --corners $(CORNERS)
+
+# ----------------------------------------------------------------------------
+# Parts not built yet
+# ----------------------------------------------------------------------------
+
+layout pex model:
+	@echo "$@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build
