@@ -24,16 +24,17 @@ XRv iref vbn vss sky130_fd_pr__res_high_po w=0.69 l=1.5
 * Rv: 1 kohm keeps the gate feeds' charge current off the replica drain
 
 * Cascode stack
-XRc vdd_pa vcas vss sky130_fd_pr__res_high_po w=0.35 l=10
-* Rc: 11 kohm, 36 uA at tt; low enough to charge both 4 pF gate caps in time
-XM2c vcas vcas y vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRc vdd_pa vcas vss sky130_fd_pr__res_high_po w=0.35 l=2
+* Rc: 2.2 kohm, 180 uA at tt; each segment's enable shares its 4 pF gate cap
+* with vcas, which must recover well inside the 8 cycles before ready
+XM2c vcas vcas y vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 * M2c: near the current density of M2, so vcas - Vgs2 follows M2's corner
-XM1c y y z vss sky130_fd_pr__nfet_01v8 W=3 L=0.15
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1c y y z vss sky130_fd_pr__nfet_01v8 W=8 L=0.15
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * M1c: sets vcas at 2.1 V
-XNe z en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNe z en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Ne: 5 V device, since its drain rises toward vdd_pa while disabled
 
 .ends dievra_bias

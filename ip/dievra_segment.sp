@@ -28,9 +28,10 @@ Cbp rfg vss {0.02*2e-15*14*nf1}
 * capacitance, put on the driven side
 
 * M1 gate feed from vbn
-XSn vbn_sw en_pa vbn vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Sn: no DC current, only charges Cc; 2.5 V gate drive keeps it on at ss_cold
+XSn vbn_sw en_pa vbn vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2
++ ad=2.9 as=5.8 pd=10.58 ps=21.16
+* Sn: no DC current, only charges Cc; 20 um keeps its resistance well under
+* Rg at ss_hot, where a 2 um switch left the M1 gate 2% short at ready
 XRg vbn_sw g1 vss sky130_fd_pr__res_high_po_0p35 l=4.6
 * Rg: 5 kohm, 30 times the M1 gate reactance at 2.44 GHz
 XPd1 g1 en_pa_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5

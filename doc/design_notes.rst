@@ -1,0 +1,102 @@
+Dievra design notes
+===================
+
+Each note records a design failure met while building the first cut, with its
+cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
+--corner tt`` runs on the schematic unless a note says otherwise.
+
+1. Circuit
+----------
+
+1.1 Segment feed switch wired with its pins swapped
+   The first output-stage run gave -62 dB of gain and 1.5 nA of vdd_pa
+   current. An operating-point probe showed M1's gate at 0 V. The feed switch
+   Sn had vbn on its drain and vbn_sw on its gate, so no bias reached the gate.
+   The pins were put in drain, gate, source order.
+
+1.2 Too much fixed capacitance on the drain
+   With the first bank sizes, the best P1dB of both ranges sat at drain code 0,
+   and the loadline search found the least loop at code 0 in the high range.
+   Two estimates were too large. Junction areas counted a full drain strip for
+   every finger, where a strip is shared by two fingers, and the 20 pF Cblk put
+   a 0.4 pF bottom-plate estimate on the drain side. Junctions now follow the
+   shared-diffusion count, one drain strip for every two fingers, and Cblk is
+   10 pF (6.5 ohm at 2.44 GHz). C_op fell from 588 to 448 fF.
+
+1.3 A smaller series coil put the high-range code at the end of the port bank
+   Ls of 4.5 nH was tried to lower the high-range resistance toward the
+   cascode's knee. Transformed R against port capacitance then has a broad
+   minimum near 75 to 86 ohm, so the search picked port code 0 with no room
+   below it. Ls went back to 5 nH. The port bank was resized (0.54 pF and 2.6 pF
+   sections) so that the high-range code lies on the flat part of R with one
+   code on each side, and the low-range code reaches 150 ohm.
+
+1.4 The low range could not reach its loadline
+   With a 2.5 pF low-range section, the port bank reached only 126 to 132 ohm
+   at its top code against a line near 170 ohm. The low-range section was
+   raised to 2.6 pF and the off capacitance of both sections was reduced, which
+   gives 150 ohm at code 2 and leaves code 3 above it. The line at 150 ohm is
+   still below (Vmax - Vmin) / Imax, and it is recorded as an open point of the
+   loadline record.
+
+1.5 Pre-driver gain with a resistor load
+   A 150 ohm load resistor gave 5.4 dB of voltage gain, because its value is
+   fixed by the DC drop while the 0.7 pF of segment gates takes the rest. The
+   load is a PMOS current source, so the output is loaded by Rf and the gates
+   alone. The stage needs about 59 mS (240 um) for 9.2 dB, more than the 35 to
+   45 mS first planned.
+
+1.6 Bias replica at the wrong drain voltage
+   A plain diode replica sits at Vds = vbn (0.93 V) while M1 sits near 0.79 V,
+   which ran the segments about 5% low. A 1.6 kohm poly resistor in the
+   replica's drain drops the difference.
+
+1.7 Bias with no operating point
+   A 0 ohm resistor between iref and vbn made gmin and source stepping fail,
+   and the transient operating point then ran without end. A 1 kohm poly
+   resistor replaced it. The hung run held a ``signoff sim`` job of the dc
+   bench for 14 minutes before it was ended.
+
+1.8 P1dB lost in the pre-driver
+   With the stage driven from an ideal gain block in a scratch run, P1dB in the
+   high range was 11.1 dBm at tt. With the real pre-driver it is 9.7 dBm at
+   2.48 GHz, so the pre-driver compresses first. The row is met at tt and the
+   stretch row of 10 dBm is not. The pre-driver's headroom is the first place to
+   look when the corners are closed.
+
+2. Benches and logic
+--------------------
+
+2.1 Figures lost between analyses
+   In the sparams and dc decks, vectors computed after one analysis belong to
+   that analysis's plot and are not visible after the next one, so the printed
+   figures were empty. Each figure is now printed, or kept in a variable,
+   before the next analysis starts.
+
+2.2 Comparisons read as redirections
+   In the chain and sequencer decks, ``<`` and ``>`` inside ``let`` are taken by
+   ngspice's control language as output redirection. The decks use ``lt`` and
+   ``gt``.
+
+2.3 Drain capacitance from the device table
+   ``@m...[cdd]`` gives only the intrinsic term of M2 (-0.2 fF against 233 fF
+   measured for segment A). The loadline bench takes C_op from a small-signal
+   run at the operating point, as Im(-i/v)/omega at the core's drain pin.
+
+2.4 Sequencer waits came out short in transistor runs
+   With a 0.5 ns step under Gear integration, or with a 2 ns step, the counter
+   flops lost states and the waits came out as 6 in place of 16 cycles. The
+   kit's cells carry no wiring or junction capacitance, so their inner nodes
+   switch with almost no charge. Benches that run dievra_ctrl use trapezoidal
+   integration with a step of 0.5 ns or less.
+
+2.5 Hold margin of the sequencer's flops
+   Fed from the clock pin with a 1 ns edge, the flops took new data about
+   0.2 ns after the master latch closed at tt. Synthesis inserts one clock
+   buffer (sky130_fd_sc_hd__clkbuf_4) on clk.
+
+2.6 Width bins outside signoff
+   ngspice run directly, without signoff's start-up file that sets
+   ``ngbehavior=hsa``, picks the model width bin by total W, so a single 2 um
+   finger ran 15% away from a finger of the wide M1. Direct runs need the same
+   start-up file.
