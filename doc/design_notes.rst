@@ -100,3 +100,15 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    ``ngbehavior=hsa``, picks the model width bin by total W, so a single 2 um
    finger ran 15% away from a finger of the wide M1. Direct runs need the same
    start-up file.
+
+2.7 Sequencer states lost at ff_cold
+   In the whole-IP run of the low range at ff_cold, ready rose 8 cycles early,
+   and in the sequencer bench every flop went to 1 at once after the low range
+   had powered down. All 16 flops share one buffered clock, so skew was ruled
+   out. The kit's plain cell netlists carry no junction areas and no inner
+   capacitance, and a wire-load estimate on the nets alone made the waits
+   shorter still (11 in place of 16 cycles). With the cells taken from the
+   kit's layout, extracted with capacitance, every wait and code came out
+   right at ff_cold. The configuration lists the cells so, and the generated
+   netlist keeps its wire-load estimate of 1 fF plus 1 fF for every pin on a
+   net.
