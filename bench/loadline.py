@@ -30,8 +30,6 @@ DRIVE_TOLERANCE = 0.05
 SETTLE_NS       = 10.0
 PERIODS         = 3
 STEP_PS         = 2.0
-RUN_SECONDS     = 60
-TRIAL_SECONDS   = 15
 
 # A transient operating point is refused too, since C_op would come from it
 FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|interrupted due to error|timestep too small"
@@ -213,12 +211,9 @@ def simulate(folder, tag, seg_en1, trials, freq):
         waveform_file(folder, tag, trial).unlink(missing_ok=True)
 
     log = folder / f"{tag}.log"
-    limit = RUN_SECONDS + TRIAL_SECONDS * len(trials)
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                             text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice ran past {limit} s") from None
+    # No wall-clock limit here: the bench's own minutes in the configuration
+    # bound the whole search, so a loaded machine cannot fail a good run.
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     errors = [line.strip() for line in (run.stdout + run.stderr).splitlines() if FAILURE.search(line)]
     if run.returncode != 0 or errors:

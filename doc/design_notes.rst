@@ -112,3 +112,28 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    right at ff_cold. The configuration lists the cells so, and the generated
    netlist keeps its wire-load estimate of 1 fF plus 1 fF for every pin on a
    net.
+
+1.9 Loadline codes and the best P1dB disagree
+   The transfer run at tt and 2.44 GHz drove the stage at the chosen codes and
+   at each neighbour one LSB away. In the high range the chosen codes (drain
+   1, port 1) give 9.73 dBm, and drain code 0 or port code 0 give 0.1 dB more.
+   In the low range the chosen codes (4, 2) give 4.57 dBm, and port code 1,
+   whose 92 ohm line lies well below the Cripps line, gives 4.98 dBm because
+   its network loses 1.5 dB less. The loadline fixes the codes as the
+   specification requires, and the difference stays a listed miss.
+
+1.10 vcas and the M1 gate feed settled after ready
+   The whole-IP run at ss_hot found the choke current still rising by 2.6%
+   between 50 ns after ready and the tone, in both ranges. Two feeds were
+   slow. Each segment's enable shares its 4 pF M2 gate cap with vcas, which
+   recovered through 11 kohm, and the 2 um feed switch Sn added several kohm to
+   the 5 kohm gate resistor at ss_hot. vcas is now fed through 2.2 kohm with a
+   stack five times wider in current (0.42 mW for the bias block at tt), and Sn
+   is 20 um. The current then moves by 0.14% in the same window.
+
+1.11 Knee voltage of the loadline target
+   The search first aimed the line at a knee of 0.5 V, the plan's Vmin. The
+   drain trough at P1dB in the high range is 0.87 to 0.92 V at tt, because the
+   cascode's M2 enters triode near 0.75 V at 40 mA. With the 0.5 V knee the
+   high range's target of 100 ohm lay above every code's line, and the search
+   picked port code 0. The bench now aims at a knee of 0.8 V.

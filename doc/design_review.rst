@@ -36,8 +36,9 @@ design work.
      - With Ls 6 nH and 13.8 mA, P1dB_lo is 2.9 dBm at ss with cap high and
        P1dB_hi 8.1 dBm at ss, so the low range has no budget.
      - serious
-     - 20 mA in the high range, Ls 5 nH, R near 100 and 150 ohm, M1 and M2
-       sized at ss_hot, codes taken from the loadline search.
+     - 20 mA in the high range, Ls 5 nH, M1 and M2 sized at ss_hot, codes
+       taken from the loadline search (90 and 150 ohm at tt). P1dB still
+       misses at ss_hot in both ranges.
      - rows p1db_hi, p1db_lo and pae_hi at every corner and band edge;
        ``make loadline`` over corners and band edges, recorded
    * - R3
@@ -56,7 +57,12 @@ design work.
      - Ammeter in series with the M2 drains only, choke, bank and Cblk on
        dtune, -C_op on the device side and +C_op on the network side.
      - tests/test_loadline.py (resonated resistor within 2%, swapped sign,
-       missing capacitor, missing probe, factor of 2); row loadline_room
+       missing capacitor, missing probe, factor of 2); row loadline_room.
+       The transfer run at tt, 2.44 GHz, is a listed miss: in the high range
+       the chosen codes (1, 1) give 9.73 dBm against 9.83 dBm at drain code 0
+       and 9.82 dBm at port code 0; in the low range (4, 2) give 4.57 dBm
+       against 4.98 dBm at port code 1 (signoff/pending, item
+       loadline_transfer)
    * - R5
      - Kirchhoff at dtune gives the ammeter the network's admittance whatever
        sits on the device side, so closure alone never sees a swapped

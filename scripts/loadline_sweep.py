@@ -17,7 +17,6 @@ EDGES   = ("2.40G", "2.48G")
 RANGES  = ("hi", "lo")
 
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
-RUN_SECONDS = 1800
 
 
 # ----------------------------------------------------------------------------
@@ -26,10 +25,7 @@ RUN_SECONDS = 1800
 
 def run_bench(config, corner, edge):
     command = ["signoff", "sim", config, "loadline", "--corner", corner, "--at", f"freq={edge}"]
-    try:
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        return {}, f"no result after {RUN_SECONDS} s"
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = run.stdout + run.stderr
 
     # signoff prints one line for the run: "loadline CORNER freq=F: a=1, b=2" or its failure

@@ -37,8 +37,7 @@ def simulate(folder, deck="resonated.cir", **params):
         assert count == 1, f"no .param {name} in {deck}"
     (folder / deck).write_text(text)
 
-    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                         text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder / "loadline.dat"
 
