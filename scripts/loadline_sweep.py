@@ -23,6 +23,15 @@ FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 # Runs
 # ----------------------------------------------------------------------------
 
+def knee_volts():
+    # The record names the knee that the bench aims at, read from the bench
+    text = (ROOT / "bench" / "loadline.py").read_text()
+    match = re.search(r"^KNEE_V\s*=\s*([0-9.]+)", text, re.MULTILINE)
+    if not match:
+        raise SystemExit("loadline_sweep: no KNEE_V in bench/loadline.py")
+    return match.group(1)
+
+
 def run_bench(config, corner, edge):
     command = ["signoff", "sim", config, "loadline", "--corner", corner, "--at", f"freq={edge}"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -84,7 +93,7 @@ def write_record(path, command, started, results):
         "The bank codes are searched on the intrinsic loadline of the output stage at each",
         "corner and band edge. In each range every drain-bank and port-bank code is simulated.",
         "The drain-bank code that gives the least loop area is kept for each port-bank code,",
-        "and of those the one whose resistance is nearest the Cripps line from a 0.5 V knee",
+        f"and of those the one whose resistance is nearest the Cripps line from a {knee_volts()} V knee",
         "is chosen. The record below was written by the command",
         f"``{command}`` on {started:%Y-%m-%d}, on the schematic netlists.",
         "",
