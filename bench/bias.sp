@@ -46,6 +46,7 @@ Xsb  db rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=94 nf2=47
 .control
 set num_threads=1
 save v(vbn) v(vcas) v(iref) v(en) v(xsa.x) i(vib) i(vipb) i(vja) i(vjb)
+save @m.xsa.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 tran 0.2n 1.6u
 
 * ----------------------------------------------------------------------------
@@ -59,11 +60,13 @@ meas tran idd_b avg i(vib) from=1.4u to=1.6u
 meas tran ipa_b avg i(vipb) from=1.4u to=1.6u
 meas tran viref avg v(iref) from=1.4u to=1.6u
 meas tran vx_v avg v(xsa.x) from=1.4u to=1.6u
+meas tran vth2_v avg @m.xsa.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth] from=1.4u to=1.6u
 let ia_ma = ia*1e3
 let ib_ma = ib*1e3
 let ia_ratio = ia_ma/10.6
 let ib_ratio = ib_ma/9.4
 let vgs2_v = vcas_v - vx_v
+let vov2_v = vgs2_v - vth2_v
 let bias_mw = (idd_b*vdd_run + ipa_b*vdd_pa_run + viref*100u)*1e3
 
 * ----------------------------------------------------------------------------
@@ -82,7 +85,7 @@ if settle_vcas_ns > settle_ns
   let settle_ns = settle_vcas_ns
 end
 
-print vbn_v vcas_v vx_v vgs2_v ia_ma ib_ma ia_ratio ib_ratio bias_mw
+print vbn_v vcas_v vx_v vgs2_v vov2_v ia_ma ib_ma ia_ratio ib_ratio bias_mw
 print settle_vbn_ns settle_vcas_ns settle_ns
 .endc
 

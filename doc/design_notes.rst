@@ -127,9 +127,9 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    between 50 ns after ready and the tone, in both ranges. Two feeds were
    slow. Each segment's enable shares its 4 pF M2 gate cap with vcas, which
    recovered through 11 kohm, and the 2 um feed switch Sn added several kohm to
-   the 5 kohm gate resistor at ss_hot. vcas is now fed through 2.2 kohm with a
-   stack five times wider in current (0.42 mW for the bias block at tt), and Sn
-   is 20 um. The current then moves by 0.14% in the same window.
+   the 5 kohm gate resistor at ss_hot. vcas is now fed through about 3 kohm
+   into a stack sized for 130 uA (0.42 mW for the bias block at tt), and Sn is
+   20 um. The current then moves by 0.14% in the same window.
 
 1.11 Knee voltage of the loadline target
    The search first aimed the line at a knee of 0.5 V, the plan's Vmin. The

@@ -77,7 +77,8 @@ design work.
      - serious
      - vcas of about 2.1 V from vdd_pa by a replica stack; the off segment
        pulls its M2 gate low.
-     - bias bench (vbn, vcas and Vgs2 at every corner); dc bench (vcas_v,
+     - bias bench (vbn, vcas, Vgs2 and M2's quiescent overdrive at every
+       corner, 0.28 V at ss_cold); dc bench (vcas_v,
        vx_hi_v); row cascode_node (highest M1 drain voltage at P1dB); row
        p1db_hi at ss_cold
    * - R7

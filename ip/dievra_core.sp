@@ -25,7 +25,7 @@ Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=94  nf2=47
 
 * Drain bank, binary steps of about 0.1 pF
 * Each switch's off capacitance is 0.24 of its MIM, which keeps the all-off
-* baseline near 0.17 pF at the cost of an on-section Q of about 13.
+* baseline near 0.16 pF at the cost of an on-section Q of about 12.
 Xdb0 dtune en_d0 en_d0_b vss dievra_capsw side=7.9  nfs=6
 Xdb1 dtune en_d1 en_d1_b vss dievra_capsw side=11.1 nfs=13
 Xdb2 dtune en_d2 en_d2_b vss dievra_capsw side=15.7 nfs=26
