@@ -47,7 +47,7 @@ build/ctrl/codes.inc: rtl/ctrl.sv scripts/codes_inc.py
 
 test: build
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run -v $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
