@@ -118,5 +118,6 @@ The tests, as CI runs them on a clean clone (pytest, `signoff run` on
 The recorded sweeps are `make loadline` (bank-code search over corners and
 band edges, written to `doc/loadline.rst`), `make sweep` (P1dB and PAE over
 corners and band edges, `doc/sweep.rst`) and `make sparams` (S-parameters over
-corners, `doc/sparams.rst`). The targets `layout`, `pex` and `model` are not
-built yet and stand in `signoff/pending`.
+corners, `doc/sparams.rst`). Only `make loadline` has been run so far, so the
+other two records do not exist yet. The targets `layout`, `pex` and `model`
+are not built yet and stand in `signoff/pending`.
