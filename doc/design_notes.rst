@@ -58,11 +58,12 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    bench for 14 minutes before it was ended.
 
 1.8 P1dB lost in the pre-driver
-   With the stage driven from an ideal gain block in a scratch run, P1dB in the
-   high range was 11.1 dBm at tt. With the real pre-driver it is 9.7 dBm at
-   2.48 GHz, so the pre-driver compresses first. The row is met at tt and the
-   stretch row of 10 dBm is not. The pre-driver's headroom is the first place to
-   look when the corners are closed.
+   With the stage driven from an ideal gain block in a scratch run (drain code
+   1, port code 1, 2.44 GHz, tt), P1dB in the high range was 10.85 dBm. With
+   the real pre-driver it is 9.73 dBm at the same codes, so the pre-driver
+   compresses first. The row is met at tt and the stretch row of 10 dBm is not.
+   The pre-driver's headroom is the first place to look when the corners are
+   closed.
 
 2. Benches and logic
 --------------------
