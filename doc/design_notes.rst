@@ -2,8 +2,9 @@ Dievra design notes
 ===================
 
 Each note records a design failure met while building the first cut, with its
-cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
---corner tt`` runs on the schematic unless a note says otherwise.
+cause and its fix. Figures come from ``signoff sim`` runs at tt on the
+schematic, with ``signoff/dievra.toml`` or with a scratch configuration that
+lists the same cells, unless a note says otherwise.
 
 1. Circuit
 ----------
@@ -23,25 +24,30 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    shared-diffusion count, one drain strip for every two fingers, and Cblk is
    10 pF (6.5 ohm at 2.44 GHz). C_op fell from 588 to 448 fF.
 
-1.3 A smaller series coil put the high-range code at the end of the port bank
+1.3 A smaller series coil left the high-range line without a code below it
    Ls of 4.5 nH was tried to lower the high-range resistance toward the
-   cascode's knee. Transformed R against port capacitance then has a broad
-   minimum near 75 to 86 ohm, so the search picked port code 0 with no room
-   below it. Ls went back to 5 nH. The port bank was resized (0.54 pF and 2.6 pF
-   sections) so that the high-range code lies on the flat part of R with one
-   code on each side, and the low-range code reaches 150 ohm.
+   cascode's knee. In P1dB sweeps over the bank codes (scratch configuration
+   with an ideal gain block in place of the pre-driver, 2.44 GHz) the high
+   range still did best at drain code 0. A lossy pi calculation (Q 10 coils,
+   Cblk 10 pF, no simulation) showed why: at 4.5 nH the transformed R against
+   port capacitance has a broad minimum of 74 to 86 ohm, so no port code lies
+   on either side of the line. Ls went back to 5 nH, whose minimum of about
+   91 ohm lies near 1.0 to 1.2 pF. The port bank was resized (0.54 pF and
+   2.6 pF sections) so that the high-range code lies on that flat part with one
+   code on each side.
 
 1.4 The low range could not reach its loadline
-   With a 2.5 pF low-range section, the port bank reached only 126 to 132 ohm
-   at its top code against a line near 170 ohm. The low-range section was
-   raised to 2.6 pF and the off capacitance of both sections was reduced, which
-   gives 150 ohm at code 2 and leaves code 3 above it. The line at 150 ohm is
-   still below (Vmax - Vmin) / Imax, and it is recorded as an open point of the
-   loadline record.
+   With the first port bank (2.5 pF low-range section), the loadline search
+   reached only 126 to 132 ohm at the top port code in the low range (scratch
+   configuration with a stand-in bias block). The low-range section was raised
+   to 2.6 pF, with its switch widened so that its off capacitance stays a
+   quarter of the MIM. The search now finds 150 ohm at port code 2, the code
+   nearest the 157 ohm target at tt, with code 3 above it.
 
 1.5 Pre-driver gain with a resistor load
-   A 150 ohm load resistor gave 5.4 dB of voltage gain, because its value is
-   fixed by the DC drop while the 0.7 pF of segment gates takes the rest. The
+   In the pre-driver bench, a 150 ohm load resistor gave 5.4 dB of voltage
+   gain, because its value is fixed by the DC drop while the 0.7 pF of
+   segment gates takes the rest. The
    load is a PMOS current source, so the output is loaded by Rf and the gates
    alone. The stage needs about 59 mS (240 um) for 9.2 dB, more than the 35 to
    45 mS first planned.
@@ -64,6 +70,39 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    compresses first. The row is met at tt and the stretch row of 10 dBm is not.
    The pre-driver's headroom is the first place to look when the corners are
    closed.
+
+1.9 Loadline codes and the best P1dB disagree
+   The transfer run at tt and 2.44 GHz drove the stage at the chosen codes and
+   at each neighbour one LSB away. In the high range the chosen codes (drain
+   1, port 1) give 9.73 dBm, and drain code 0 or port code 0 give 0.1 dB more.
+   In the low range the chosen codes (4, 2) give 4.57 dBm, and port code 1,
+   whose 92 ohm line lies well below the Cripps line, gives 4.98 dBm because
+   its network loses 1.5 dB less. The loadline fixes the codes as the
+   specification requires, and the difference stays a listed miss.
+
+1.10 vcas and the M1 gate feed settled after ready
+   The whole-IP run at ss_hot found the choke current still rising by 2.6%
+   between 50 ns after ready and the tone, in both ranges. Two feeds were
+   slow. Each segment's enable shares its 4 pF M2 gate cap with vcas, which
+   recovered through 11 kohm, and the 2 um feed switch Sn added several kohm to
+   the 5 kohm gate resistor at ss_hot. vcas is now fed through about 3 kohm
+   into a stack sized for 130 uA (0.42 mW for the bias block at tt), and Sn is
+   20 um. The current then moves by 0.14% in the same window.
+
+1.11 Knee voltage of the loadline target
+   The search first aimed the line at a knee of 0.5 V, the plan's Vmin. The
+   drain trough at P1dB in the high range is 0.87 to 0.92 V at tt, because the
+   cascode's M2 enters triode near 0.75 V at 40 mA. With the 0.5 V knee the
+   high range's target of 100 ohm lay above every code's line, and the search
+   picked port code 0. The bench now aims at a knee of 0.8 V.
+
+1.12 Pre-driver gain at ss_hot
+   In the sign-off run the pre-driver bench gives 7.80 dB of voltage gain at
+   ss_hot against the 8 dB planned, because the stage current falls to 4.7 mA
+   with Rb 14% high and vdd at 1.71 V (3.8 mA at ss_cold). The overall gain
+   rows are met there (23.9 dB). Taking the
+   load mirror's reference from the bias block would hold the current, and is
+   left for the corner work.
 
 2. Benches and logic
 --------------------
@@ -114,27 +153,9 @@ cause and its fix. Figures come from ``signoff sim signoff/dievra.toml BENCH
    netlist keeps its wire-load estimate of 1 fF plus 1 fF for every pin on a
    net.
 
-1.9 Loadline codes and the best P1dB disagree
-   The transfer run at tt and 2.44 GHz drove the stage at the chosen codes and
-   at each neighbour one LSB away. In the high range the chosen codes (drain
-   1, port 1) give 9.73 dBm, and drain code 0 or port code 0 give 0.1 dB more.
-   In the low range the chosen codes (4, 2) give 4.57 dBm, and port code 1,
-   whose 92 ohm line lies well below the Cripps line, gives 4.98 dBm because
-   its network loses 1.5 dB less. The loadline fixes the codes as the
-   specification requires, and the difference stays a listed miss.
-
-1.10 vcas and the M1 gate feed settled after ready
-   The whole-IP run at ss_hot found the choke current still rising by 2.6%
-   between 50 ns after ready and the tone, in both ranges. Two feeds were
-   slow. Each segment's enable shares its 4 pF M2 gate cap with vcas, which
-   recovered through 11 kohm, and the 2 um feed switch Sn added several kohm to
-   the 5 kohm gate resistor at ss_hot. vcas is now fed through about 3 kohm
-   into a stack sized for 130 uA (0.42 mW for the bias block at tt), and Sn is
-   20 um. The current then moves by 0.14% in the same window.
-
-1.11 Knee voltage of the loadline target
-   The search first aimed the line at a knee of 0.5 V, the plan's Vmin. The
-   drain trough at P1dB in the high range is 0.87 to 0.92 V at tt, because the
-   cascode's M2 enters triode near 0.75 V at 40 mA. With the 0.5 V knee the
-   high range's target of 100 ohm lay above every code's line, and the search
-   picked port code 0. The bench now aims at a knee of 0.8 V.
+2.8 Figures refused by the sign-off command
+   The idle peaks print in mV and are below 1 uV at tt, so signoff took them
+   for a missing unit prefix and did not judge the rows. The chain benches
+   list idle_mv in as_printed. The coil bench uses no supply, and the row on
+   it failed for not using {vdd} until its reason said that the coil model has
+   no supply.

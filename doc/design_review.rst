@@ -58,7 +58,8 @@ design work.
        dtune, -C_op on the device side and +C_op on the network side.
      - tests/test_loadline.py (resonated resistor within 2%, swapped sign,
        missing capacitor, missing probe, factor of 2); row loadline_room.
-       The transfer run at tt, 2.44 GHz, is a listed miss: in the high range
+       The transfer run (``signoff sim`` at tt, 2.44 GHz, on the schematic,
+       one deck for each code pair) is a listed miss: in the high range
        the chosen codes (1, 1) give 9.73 dBm against 9.83 dBm at drain code 0
        and 9.82 dBm at port code 0; in the low range (4, 2) give 4.57 dBm
        against 4.98 dBm at port code 1 (signoff/pending, item
