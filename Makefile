@@ -11,7 +11,7 @@ CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
 
 export PDK_ROOT
 
-.PHONY: all build test loadline sweep sparams layout pex model clean
+.PHONY: all build test loadline sweep sparams layout pex layout-png model clean
 
 # ----------------------------------------------------------------------------
 # Main job: build, every bench at tt, results
@@ -67,10 +67,24 @@ sparams: build
 	    --benches sparams --corners $(CORNERS)
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout:
+	$(or $(PYTHON_EXE),python3) layout/core.py
+
+pex: layout
+	signoff extract signoff/core.toml dievra_core
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/dievra_core.gds -rd png=doc/img/core_layout.png \
+	    -r layout/png.py
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-layout pex model:
+model:
 	@echo "$@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -26,19 +26,19 @@ Rlb  la  enb  10k
 Rlbb lab enbb 10k
 
 * Bias block
-Xbias iref vbn vcas en vdd_b vdd_pa_b 0 dievra_bias
+Xbias iref vbn vcas ipd en vdd_b vdd_pa_b 0 dievra_bias
 
 * Pre-driver, input terminated
 Rin  rf_in 0 50
-Xpd  rf_in rfd en vdd 0 dievra_predriver
+Xpd  rf_in rfd ipd en vdd 0 dievra_predriver
 
 * Segments, each on its own choke and ammeter
 Vja  vdd_pa fa 0
 Vjb  vdd_pa fb 0
 Xcha fa da dievra_coil l=30n
 Xchb fb db dievra_coil l=30n
-Xsa  da rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=106 nf2=53
-Xsb  db rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=94 nf2=47
+Xsa  da rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86
+Xsb  db rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=96 nf2=72
 
 .csparam vdd_run = {vdd}
 .csparam vdd_pa_run = {vdd_pa}
@@ -63,8 +63,8 @@ meas tran vx_v avg v(xsa.x) from=1.4u to=1.6u
 meas tran vth2_v avg @m.xsa.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth] from=1.4u to=1.6u
 let ia_ma = ia*1e3
 let ib_ma = ib*1e3
-let ia_ratio = ia_ma/10.6
-let ib_ratio = ib_ma/9.4
+let ia_ratio = ia_ma/11.4
+let ib_ratio = ib_ma/9.6
 let vgs2_v = vcas_v - vx_v
 let vov2_v = vgs2_v - vth2_v
 let bias_mw = (idd_b*vdd_run + ipa_b*vdd_pa_run + viref*100u)*1e3

@@ -26,16 +26,16 @@ Rs   src   rf_in 50
 Cpad rf_in 0 100f
 
 * Pre-driver
-Xpd rf_in rfd en vdd_pd 0 dievra_predriver
+Xpd rf_in rfd ipd en vdd_pd 0 dievra_predriver
 
 * Bias, reference with 1 Mohm source resistance
 Iref 0 iref dc 100u
 Rref iref 0 1Meg
-Xbias iref vbn vcas en vdd vdd_pa 0 dievra_bias
+Xbias iref vbn vcas ipd en vdd vdd_pa 0 dievra_bias
 
 * Both segments and their choke
-Xsa drain rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=106 nf2=53
-Xsb drain rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=94 nf2=47
+Xsa drain rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86
+Xsb drain rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=96 nf2=72
 Xch vdd_pa drain dievra_coil l=30n
 
 .csparam vdd_pa_run = {vdd_pa}

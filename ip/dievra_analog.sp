@@ -5,10 +5,10 @@
 .subckt dievra_analog rf_in rf_out iref bias_en seg_en0 seg_en1 dbank0 dbank1
 + dbank2 pbank0 pbank1 vdd vdd_pa vss
 
-Xbias iref vbn vcas bias_en vdd vdd_pa vss dievra_bias
+Xbias iref vbn vcas ipd bias_en vdd vdd_pa vss dievra_bias
 
 * drain and dtune joined on one net
-Xcore rf_in rf_out drain drain coil vbn vcas bias_en seg_en0 seg_en1 dbank0
+Xcore rf_in rf_out drain drain coil vbn vcas ipd bias_en seg_en0 seg_en1 dbank0
 + dbank1 dbank2 pbank0 pbank1 vdd vdd_pa vss dievra_core
 
 * Off-core coils

@@ -9,8 +9,6 @@
 .subckt dievra_capsw top en_pa en_pa_b vss side=10 nfs=4
 
 XC1  top bp sky130_fd_pr__cap_mim_m3_1 W={side} L={side}
-Cbp  bp vss {0.02*2e-15*side*side}
-* Cbp: bottom-plate estimate, 2% of the MIM from metal3 area and fringe
 
 XMs  bp en_pa vss vss sky130_fd_pr__nfet_g5v0d10v5 W={10*nfs} L=0.5 nf={nfs}
 + ad={0.29*10*int((nfs+1)/2)} as={0.29*10*int((nfs+2)/2)}

@@ -4,11 +4,11 @@
 * The M2 drains sit alone on drain; the drain bank and Cblk sit on dtune, so
 * that an ammeter can be placed between the two pins.
 
-.subckt dievra_core rf_in rf_out drain dtune coil vbn vcas bias_en seg_en0
+.subckt dievra_core rf_in rf_out drain dtune coil vbn vcas ipd bias_en seg_en0
 + seg_en1 dbank0 dbank1 dbank2 pbank0 pbank1 vdd vdd_pa vss
 
 * Pre-driver
-Xpre rf_in rfd bias_en vdd vss dievra_predriver
+Xpre rf_in rfd ipd bias_en vdd vss dievra_predriver
 
 * Level shifters
 Xls_sa seg_en0 en_sa en_sa_b vdd vdd_pa vss dievra_shifter
@@ -19,9 +19,9 @@ Xls_d2 dbank2  en_d2 en_d2_b vdd vdd_pa vss dievra_shifter
 Xls_p0 pbank0  en_p0 en_p0_b vdd vdd_pa vss dievra_shifter
 Xls_p1 pbank1  en_p1 en_p1_b vdd vdd_pa vss dievra_shifter
 
-* Output segments, 53 and 47 percent
-Xseg_a drain rfd vbn vcas en_sa en_sa_b vdd_pa vss dievra_segment nf1=106 nf2=53
-Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=94  nf2=47
+* Output segments, 54 and 46 percent
+Xseg_a drain rfd vbn vcas en_sa en_sa_b vdd_pa vss dievra_segment nf1=114 nf2=86
+Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=96  nf2=72
 
 * Drain bank, binary steps of about 0.1 pF
 * Each switch's off capacitance is 0.24 of its MIM, which keeps the all-off
@@ -34,8 +34,6 @@ Xdb2 dtune en_d2 en_d2_b vss dievra_capsw side=15.7 nfs=26
 XCblk dtune coil sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 * Cblk: 10 pF, 6.5 ohm at 2.44 GHz; its bottom plate adds to the drain's shunt
 * C, so it is not made larger
-Cblk_bp coil vss 0.2p
-* Cblk_bp: 2% bottom-plate estimate, on the coil side
 
 * Port bank
 Xpb0 rf_out en_p0 en_p0_b vss dievra_capsw side=16.4 nfs=44
@@ -48,10 +46,5 @@ Xpb1 rf_out en_p1 en_p1_b vss dievra_capsw side=36.1 nfs=151
 * DC path at the port
 XRdc rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=9.2
 * Rdc: 10 kohm keeps rf_out at 0 V, 200 times the port
-
-* Wire loads
-Cw_dtune dtune vss 30f
-Cw_rfout rf_out vss 30f
-Cw_rfd rfd vss 20f
 
 .ends dievra_core

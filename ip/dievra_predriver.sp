@@ -4,7 +4,7 @@
 * The gate sits at the drain level through Rf, so the stage biases itself at
 * the Vgs of the mirrored load current (about 0.8 V at out).
 
-.subckt dievra_predriver rf_in out en vdd vss
+.subckt dievra_predriver rf_in out ipd en vdd vss
 
 * Enable inverter
 XMi1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
@@ -15,23 +15,22 @@ XMi2 en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * Header switch
 XMh vdd_sw en_b vdd vdd sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80
 + ad=116 as=116 pd=892.8 ps=892.8
-* Mh: 400 um drops under 50 mV at 6 mA; off, it cuts the mirror and the stage
+* Mh: 400 um drops under 50 mV at 8 mA; off, it cuts the mirror and the stage
 
 * Load current mirror
-XMd pb pb vdd_sw vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16
-XRb pb vss vss sky130_fd_pr__res_high_po w=1 l=2.5
-* Rb: 1.2 kohm sets about 0.3 mA in Md, a twentieth of the stage
-XMl out pb vdd_sw vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=20
-+ ad=23.2 as=23.2 pd=183.2 ps=183.2
-* Ml: a current source in place of a load resistor, so out is loaded by Rf
-* and the segment gates alone and the gain holds at 1.8 V
+XMd ipd ipd vdd_sw vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Md: one finger of Ml; its 200 uA is sunk by the bias block, twice iref
+XMl out ipd vdd_sw vdd sky130_fd_pr__pfet_01v8 W=210 L=0.15 nf=42
++ ad=30.45 as=31.9 pd=222.18 ps=232.76
+* Ml: 42 fingers for 7.5 mA, since Md's larger Vds gives it 15% more per
+* finger; 5 um fingers keep it saturated with out at 0.85 V and vdd at 1.71 V
+* Ml is a current source in place of a load resistor, so out is loaded by Rf
+* and the segment gates alone and the gain holds at 1.8 V.
 
 * Input block
 XCin rf_in g sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * Cin: 5 pF, its 13 ohm of reactance is part of the match
-Cbp rf_in vss 100f
-* Cbp: bottom-plate estimate, 2% of Cin, put on the pad side
 
 * Gain stage
 XM1 out g vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=60
@@ -40,9 +39,5 @@ XM1 out g vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=60
 * of both segment gates
 XRf out g vss sky130_fd_pr__res_high_po w=6 l=2.4
 * Rf: 200 ohm, Rin = Rf / (1 + Av) near 50 ohm
-
-* Wire loads
-Cw_out out vss 20f
-Cw_g   g   vss 10f
 
 .ends dievra_predriver

@@ -3,29 +3,26 @@
 * ============================================================================
 * nf1 counts 2 um fingers of M1, the unit of the bias mirror, so the segment
 * current is nf1 times the mirror's unit current. nf2 counts 8 um fingers of
-* M2. Segment A takes nf1 = 106, segment B nf1 = 94 (split 0.53). Junctions
+* M2. Segment A takes nf1 = 114, segment B nf1 = 96 (split 0.543). Junctions
 * count shared diffusions, one drain strip for every two fingers.
 
-.subckt dievra_segment drain rfg vbn vcas en_pa en_pa_b vdd_pa vss nf1=106 nf2=53
+.subckt dievra_segment drain rfg vbn vcas en_pa en_pa_b vdd_pa vss nf1=114 nf2=86
 
 * Output devices
 XM1 x    g1 vss vss sky130_fd_pr__nfet_01v8 W={2*nf1} L=0.15 nf={nf1}
 + ad={0.29*2*int((nf1+1)/2)} as={0.29*2*int((nf1+2)/2)}
 + pd={2*(2+0.29)*int((nf1+1)/2)} ps={2*(2+0.29)*int((nf1+2)/2)}
-* M1: 2 um fingers match the mirror's unit finger; 400 um in all keeps Vds1
+* M1: 2 um fingers match the mirror's unit finger; 420 um in all keeps Vds1
 * near 0.15 V at 40 mA peak, ss_hot
 XM2 drain g2 x vss sky130_fd_pr__nfet_g5v0d10v5 W={8*nf2} L=0.5 nf={nf2}
 + ad={0.29*8*int((nf2+1)/2)} as={0.29*8*int((nf2+2)/2)}
 + pd={2*(8+0.29)*int((nf2+1)/2)} ps={2*(8+0.29)*int((nf2+2)/2)}
-* M2: 5 V device for the 4.4 V drain peak; 800 um in all gives a knee of
+* M2: 5 V device for the 4.4 V drain peak; 1264 um in all, 1.5 times the first
 * 0.48 V at 40 mA, ss_hot, with vcas at 2.1 V
 
 * RF coupling into M1
 XCc g1 rfg sky130_fd_pr__cap_mim_m3_1 W={sqrt(14*nf1)} L={sqrt(14*nf1)}
 * Cc: 3 pF for A, about 9 times the M1 gate, so 10% of the swing is lost
-Cbp rfg vss {0.02*2e-15*14*nf1}
-* Cbp: bottom-plate estimate, 2% of Cc from the metal3 area and fringe
-* capacitance, put on the driven side
 
 * M1 gate feed from vbn
 XSn vbn_sw en_pa vbn vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2
@@ -48,11 +45,5 @@ XPd2 g2 en_pa_b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 * drain troughs
 XCg g2 vss sky130_fd_pr__cap_mim_m3_1 W={sqrt(20*nf1)} L={sqrt(20*nf1)}
 * Cg: 4 pF for A, RF ground at the cascode gate (16 ohm at 2.44 GHz)
-
-* Wire loads
-Cw_drain drain vss {0.1e-15*8*nf2}
-* Cw_drain: drain strap estimate, 0.1 fF per um of M2 width
-Cw_x x vss {0.2e-15*2*nf1}
-* Cw_x: cascode node strap estimate
 
 .ends dievra_segment
