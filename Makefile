@@ -23,7 +23,7 @@ all: build
 	done
 	@python3 scripts/results.py $(BENCHES)
 
-build: $(CTRL)
+build: $(CTRL) layout
 
 # ----------------------------------------------------------------------------
 # Sequencer netlist and bank codes

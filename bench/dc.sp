@@ -48,11 +48,11 @@ while range < 2
   let ipa = -i(vpa)
   let idd = -i(vdd)
   let pw = v(vdd)*idd + v(vdd_pa)*ipa
-  let rb = (v(xdut.xcore.en_d0_b) - v(xdut.xcore.xdb0.bp))
-  let rb = rb + (v(xdut.xcore.en_d1_b) - v(xdut.xcore.xdb1.bp))
-  let rb = rb + (v(xdut.xcore.en_d2_b) - v(xdut.xcore.xdb2.bp))
-  let rb = rb + (v(xdut.xcore.en_p0_b) - v(xdut.xcore.xpb0.bp))
-  let rb = rb + (v(xdut.xcore.en_p1_b) - v(xdut.xcore.xpb1.bp))
+  let rb = (v(xdut.xcore.en_d0_b) - v(xdut.xcore.xdb0_bp))
+  let rb = rb + (v(xdut.xcore.en_d1_b) - v(xdut.xcore.xdb1_bp))
+  let rb = rb + (v(xdut.xcore.en_d2_b) - v(xdut.xcore.xdb2_bp))
+  let rb = rb + (v(xdut.xcore.en_p0_b) - v(xdut.xcore.xpb0_bp))
+  let rb = rb + (v(xdut.xcore.en_p1_b) - v(xdut.xcore.xpb1_bp))
   let rb = abs(rb)/rb_nom
   let vdrop = v(vdd_pa) - v(xdut.drain)
   meas tran q_choke AVG ichoke from=300n to=400n
@@ -64,7 +64,7 @@ while range < 2
   meas tran q_drain AVG v(xdut.drain) from=300n to=400n
   meas tran q_vcas  AVG v(xdut.vcas)  from=300n to=400n
   meas tran q_vbn   AVG v(xdut.vbn)   from=300n to=400n
-  meas tran q_x     AVG v(xdut.xcore.xseg_a.x) from=300n to=400n
+  meas tran q_x     AVG v(xdut.xcore.xseg_a_x) from=300n to=400n
   if range = 0
     set hi_choke = $&q_choke
     set hi_ipa = $&q_ipa

@@ -1,26 +1,29 @@
 * ============================================================================
 * pout.inc                   power sweep body shared by pout_hi and pout_lo
 * ============================================================================
-* The including deck sets seg1, the code bits, freq and settle.
+* The including deck sets seg1, the code bits, freq, settle and dwell.
 
 .include $ROOT/bench/pins.inc
 .include $ROOT/bench/rfport.inc
 
 .csparam f0 = {freq}
 .csparam settle = {settle}
+.csparam dwell = {dwell}
 
 .control
 set num_threads=1
 option noinit
+save v(rf_out) v(vdd) i(vdd) v(vdd_pa) i(vpa) v(xdut.drain) v(xdut.xcore.xseg_a_x)
 
 * ----------------------------------------------------------------------------
 * Power sweep
 * ----------------------------------------------------------------------------
-* Each point is its own transient from the operating point; the fundamental
-* and the supply power are taken over the last four periods.
+* One transient steps the drive up, level by level. The run stops at the end
+* of each level, takes the fundamental and the supply power over its last
+* four periods, raises the drive and resumes, so each level settles from the
+* state of the one below and not from the operating point.
 let period = 1/f0
-let tstop  = settle + 4*period
-let step   = period/64
+let step   = period/32
 let points = vector(40)
 let pin    = 0*points
 let pout   = 0*points
@@ -31,21 +34,24 @@ let p1db = 0
 let pae = 0
 let found = 0
 let level = -36
+let vamp = sqrt(8*50*1e-3*10^(level/10))
+alter @vrf[sin] = [ 0 $&vamp $&f0 ]
+let tnext = settle + 4*period
+let tlimit = settle + 40*(dwell + 4*period)
+stop when time > $&tnext
+tran $&step $&tlimit 0 $&step
 
 while level < 10
-  let vamp = sqrt(8*50*1e-3*10^(level/10))
-  alter @vrf[sin] = [ 0 $&vamp $&f0 ]
-  tran $&step $&tstop 0 $&step
+  let t1 = tnext - 4*period
   let vc = v(rf_out)*cos(2*pi*f0*time)
   let vs = v(rf_out)*sin(2*pi*f0*time)
   let pw = -v(vdd)*i(vdd) - v(vdd_pa)*i(vpa)
-  let t1 = tstop - 4*period
-  meas tran ac INTEG vc from=$&t1 to=$&tstop
-  meas tran as INTEG vs from=$&t1 to=$&tstop
-  meas tran ap INTEG pw from=$&t1 to=$&tstop
-  meas tran dmin MIN v(xdut.drain) from=$&t1 to=$&tstop
-  meas tran dmax MAX v(xdut.drain) from=$&t1 to=$&tstop
-  meas tran xmax MAX v(xdut.xcore.xseg_a.x) from=$&t1 to=$&tstop
+  meas tran ac INTEG vc from=$&t1 to=$&tnext
+  meas tran as INTEG vs from=$&t1 to=$&tnext
+  meas tran ap INTEG pw from=$&t1 to=$&tnext
+  meas tran dmin MIN v(xdut.drain) from=$&t1 to=$&tnext
+  meas tran dmax MAX v(xdut.drain) from=$&t1 to=$&tnext
+  meas tran xmax MAX v(xdut.xcore.xseg_a_x) from=$&t1 to=$&tnext
   let a1 = 2*ac/(4*period)
   let b1 = 2*as/(4*period)
   let po = 10*log10((a1^2 + b1^2)/(2*50)/1e-3)
@@ -78,6 +84,12 @@ while level < 10
   else
     let level = level + 1
   end
+  let vamp = sqrt(8*50*1e-3*10^(level/10))
+  alter @vrf[sin] = [ 0 $&vamp $&f0 ]
+  let tnext = tnext + dwell + 4*period
+  delete all
+  stop when time > $&tnext
+  resume
 end
 
 let gain_ss = ref_gain

@@ -25,46 +25,85 @@ metal3 tracks.
 The straps that carry the stage current are given in the table below, with
 the kit's DC limit for each layer (technology LEF, 90 C).
 
-====================================  =========  ========  ============  =========
-Strap                                 Metal      Width     DC density    Limit
-====================================  =========  ========  ============  =========
-Drain bus of each M2 row              metal3     3.5 um    3.1 mA/um     6.8 mA/um
-Drain strap to the drain pin          metal5     6.0 um    3.3 mA/um     10.17 mA/um
-Source plate over M1                  metal4     7.2 um    2.8 mA/um     6.8 mA/um
-Source riser to the vss spine         metal5     3.5 um    5.7 mA/um     10.17 mA/um
-vss spine                             metal5     8.0 um    2.5 mA/um     10.17 mA/um
-====================================  =========  ========  ============  =========
+====================================  ===============  ==========  ============  =========
+Strap                                 Metal            Width       DC density    Limit
+====================================  ===============  ==========  ============  =========
+Drain bus of each M2 row              metal3, metal4   3.5 um      1.6 mA/um     6.8 mA/um
+Drain strap to the drain pin          metal5           6.0 um      3.5 mA/um     10.17 mA/um
+Source plate over M1                  metal4           7.2 um      2.9 mA/um     6.8 mA/um
+Source sheet over segment B           metal5           107 um      0.2 mA/um     10.17 mA/um
+vss spine                             metal5           14.5 um     1.4 mA/um     10.17 mA/um
+====================================  ===============  ==========  ============  =========
 
-The densities are for 20 mA of DC (10.9 mA, segment A's share, for one M2 row's bus). At the
-40 mA peak the RMS current stays below the kit's AC limits (14.9 mA/um on
-metal3 and metal4, 22.34 mA/um on metal5).
+The densities are for 21 mA of DC (11.3 mA, segment A's share, for one M2
+row's bus, split over both metals). At the 42 mA peak the RMS current stays
+below the kit's AC limits (14.9 mA/um on metal3 and metal4, 22.34 mA/um on
+metal5).
 
 2. Path resistance
 ------------------
 
-Magic's resistance extraction (``parasitics = "rc"``) ran in 33 s, but its
-netlist holds resistors of up to 6e14 ohm on vss and 1.6e7 ohm on the
-cascode node, and the core's gain at tt fell from 25.2 dB to 16.7 dB with it
-(``signoff sim`` of bench/core.sp at tt on the extracted layout, capacitance
-only and with resistance).
-The core is therefore signed off with capacitance only, and the series
-resistance of the main paths is computed from the drawn geometry by
-layout/core.py, which prints it on every run. The figures in the table below
-come from that printout (nominal sheet and cut resistance, each strap in
-series, current collected evenly along a row seen through a third of that
-row's strap).
+The core is signed off on Magic's resistance extraction (``parasitics =
+"rc"``). Its netlist was checked against the drawn geometry in two ways. The
+effective resistance of each path was solved from the extracted resistor
+network, with an equal current into every device terminal of the path and
+the pin as reference. Each net's resistors were then shorted in turn and
+bench/core.sp was run at tt on the result, which gives the gain that net's
+resistance costs.
 
-==========================================================  ==========
-Path                                                        Resistance
-==========================================================  ==========
-M2 drains to the drain pin                                  0.55 ohm
-M1 sources to the vss pin                                   2.00 ohm
-Port bank return, pb0 switch sources to the vss pin         1.97 ohm
-Port bank return, pb1 switch sources to the vss pin         2.05 ohm
-Drain bank return, db0 to db2                               1.59 to 2.15 ohm
-Cblk bottom plate to the coil pin                           0.03 ohm
-Drain bank section top plate to Cblk                        0.11 ohm
-==========================================================  ==========
+Every net of the "rc" netlist is one connected network, so there are no split
+pieces or unconnected label shapes. The resistors of up to 6e14 ohm on vss and
+1.6e7 ohm on segment A's cascode node sit in parallel with small ones. With
+all 2,262 resistors above 1 Mohm removed from the final netlist, every net
+stays one piece and the gain at tt moves by less than 0.001 dB. The gain drop that "rc" showed on the first drawing was therefore real
+wire resistance, chiefly in the vss net (5.7 dB of the 8.4 dB drop). Of that,
+3.8 dB came from the pre-driver's source rail, a 0.6 um metal1 strip fed to
+metal5 at one end (10.9 ohm), and 1.4 dB from the M1 sources.
+
+The table below gives each path before and after the rework, both from the
+printout of layout/core.py (nominal sheet and cut resistance) and from the
+"rc" netlist (``signoff extract`` on build/layout/dievra_core.gds).
+
+=====================================  ==========  ==========  ==========  ==========
+Path                                   Drawing,    Drawing,    Extracted,  Extracted,
+                                       before      after       before      after
+=====================================  ==========  ==========  ==========  ==========
+M2 drains to the drain pin             0.55 ohm    0.31 ohm    0.64 ohm    0.43 ohm
+M1 sources to the vss pin              2.00 ohm    0.09 ohm    1.38 ohm    0.49 ohm
+Port bank return, pb0                  1.97 ohm    0.81 ohm    2.72 ohm    1.25 ohm
+Port bank return, pb1                  2.05 ohm    0.86 ohm    3.78 ohm    1.40 ohm
+Drain bank return, db0                 1.59 ohm    0.64 ohm    4.61 ohm    3.34 ohm
+Drain bank return, db1                 1.77 ohm    0.70 ohm    3.36 ohm    2.08 ohm
+Drain bank return, db2                 2.15 ohm    0.88 ohm    2.99 ohm    1.54 ohm
+Pre-driver sources to the vss pin      not drawn   not drawn   10.9 ohm    1.08 ohm
+Pre-driver Cin to the M1 gates         not drawn   not drawn   43.0 ohm    21.9 ohm
+Cc top plate to the M1 gates, A        not drawn   not drawn   43.6 ohm    43.6 ohm
+Cg top plate to the M2 gates, A        not drawn   not drawn   37.2 ohm    37.2 ohm
+Cblk bottom plate to the coil pin      0.03 ohm    0.03 ohm    not solved  not solved
+Drain bank top plate to Cblk           0.11 ohm    0.11 ohm    not solved  not solved
+=====================================  ==========  ==========  ==========  ==========
+
+The rework added an m5 sheet from the M1 source plate to the spine with via4
+along the whole row, widened the spine to 14.5 um, ran each M2 drain strip
+over its bus with seven via2 cuts and doubled the drain bus on metal4. The
+pre-driver's source rail is stacked to metal5 every 4 um, and its gate bar
+is strapped on metal3 and fed through a 2 um metal2 line. Each bank row's
+source bus is doubled on metal2 and the bank stacks to metal5 carry six
+via4 cuts.
+
+The drawing estimate runs below the extracted figure because it leaves out the
+contacts and strips inside each finger. The extracted figures miss the budget
+of 0.5 ohm for every bank return and of 0.3 ohm for the drain strap. The gate
+feeds of the output stage are still fed at one end through single cuts.
+
+At tt the gain of bench/core.sp is 24.54 dB on the capacitance-only netlist
+and 20.78 dB on the "rc" netlist (the sign-off deck at tt, run by hand with
+ngspice on each extracted netlist of the final drawing). The sign-off run on
+the "rc" netlist gives 20.87 dB at tt, 19.22 dB at ss_hot and 22.38 dB at
+ff_cold. Of the gap, about 1.8 dB is the vss net, 1.3 dB the output stage's
+gate feeds and 0.6 dB the pre-driver's gate. The "rc" netlist holds 32,233
+lines against 1,341 for capacitance only. Its extraction takes 29 s against
+8 s, and one run of bench/core.sp 8.2 s against 1.8 s.
 
 3. Failures met and their fixes
 -------------------------------
@@ -96,3 +135,6 @@ its fix.
   began left of the strip. The strip now starts 0.4 um further left.
 * DC path resistor, met3.6: its one-cut via stack left a metal3 pad of
   0.11 um2. The stack now has three cuts.
+* Core, met5.2 (metal5 spacing): the widened m5 riser of the pb1 section came
+  within 1.5 um of the m5 pad of the Rdc via stack. Both are vss, so the gap
+  is now filled with metal5.

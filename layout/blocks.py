@@ -194,6 +194,8 @@ def capsw(d, ox, oy, side, nfs, ms_l, rb_l):
         d.via("m1", "m2", 3.125, (by1 + by2) / 2 - 0.075, 3.275, (by1 + by2) / 2 + 0.075)
         bars.append((by1 + by2) / 2)
         d.box("m1", 3.6, rb, x_end + 3.3, rb + 1.5)
+        d.box("m2", 4.0, rb, x_end + 3.3, rb + 1.5)
+        d.cut_array("via1", 4.2, rb + 0.2, x_end + 0.6, rb + 1.3, pitch=0.4)
         d.tap(3.6, rb + 0.2, 4.0, rb + 11.8, "p")
         row_end = m["diff"][2]
         if x_end - row_end > 3.0:
@@ -312,17 +314,21 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
                 strip_via(d, x, y0 + 0.3, y0 + w2 - 0.3, "m3")
                 continue
             strip_via(d, x, y0 + 0.3, y0 + w2 - 0.3, "m2")
+            # drain strip runs over the whole bus with a column of via2
             if seg == "A":
-                d.box("m2", x - 0.13, y0 + 0.3, x + 0.13, bus[0] + 1.0)
-                d.box("m2", x - 0.14, bus[0] + 0.5, x + 0.14, bus[0] + 1.0)
-                d.box("via2", x - 0.1, bus[0] + 0.65, x + 0.1, bus[0] + 0.85)
+                d.box("m2", x - 0.13, y0 + 0.3, x + 0.13, bus[0] + 0.4)
             else:
-                d.box("m2", x - 0.13, bus[1] - 1.0, x + 0.13, y0 + w2 - 0.3)
-                d.box("m2", x - 0.14, bus[1] - 1.0, x + 0.14, bus[1] - 0.5)
-                d.box("via2", x - 0.1, bus[1] - 0.85, x + 0.1, bus[1] - 0.65)
+                d.box("m2", x - 0.13, bus[1] - 0.4, x + 0.13, y0 + w2 - 0.3)
+            d.box("m2", x - 0.14, bus[0] + 0.3, x + 0.14, bus[1] - 0.3)
+            for k in range(int((bus[1] - bus[0] - 1.0) / 0.4) + 1):
+                d.box("via2", x - 0.1, bus[0] + 0.4 + k * 0.4, x + 0.1, bus[0] + 0.6 + k * 0.4)
+
+        # drain bus on m3 and m4, to the m5 strap
         d.box("m3", x0, bus[0], strap_x + 3.0, bus[1])
+        d.box("m4", x0, bus[0], strap_x + 3.0, bus[1])
+        d.cut_array("via3", x0 + 0.3, bus[0] + 0.3, strap_x - 3.0, bus[1] - 0.3, pitch=0.8)
         d.via("m3", "m4", strap_x - 2.6, bus[0] + 0.3, strap_x + 2.6, bus[1] - 0.3, pitch=0.5)
-        d.via("m4", "m5", strap_x - 2.2, bus[0] + 0.4, strap_x + 2.2, bus[1] - 0.4)
+        d.via("m4", "m5", strap_x - 2.6, bus[0] + 0.4, strap_x + 2.6, bus[1] - 0.4)
         d.box("hvi", -0.5, min(y0, bus[0]) - 1.0 if seg == "B" else y0 - 1.0,
               length + 0.5, y0 + w2 + 1.5 if seg == "A" else y0 + w2 + 1.0)
         rows[seg] = m2

@@ -82,26 +82,25 @@ def path_resistances(st, strap_x, m1a, m1b, banks, vss_x):
     result = {}
     length = st["length"]
 
-    # drain: M2 drain strips, m3 bus, vias, m5 strap to the drain label
+    # drain: M2 drain strips, m3 and m4 bus, vias, m5 strap to the drain label
     halves = []
     for seg in ("a", "b"):
         nf2, w2 = SEGMENT[seg]["XM2"]["nf"], SEGMENT[seg]["XM2"]["w"] / SEGMENT[seg]["XM2"]["nf"]
         row = nf2 * (0.33 + SEGMENT[seg]["XM2"]["l"]) + 0.33
         strips = math.ceil((nf2 + 1) / 2)
-        per_strip = strap("m2", w2 / 2 + 2.75, 0.26) + CUT["via2"] + cuts("via1", int(w2 / 0.32))
-        bus = strap("m3", strap_x - (length + row) / 2, 3.5, row)
-        vias = cuts("via3", 11, 6) + cuts("via4", 3)
+        per_strip = strap("m2", w2 / 2 + 2.3, 0.26) + cuts("via2", 7) + cuts("via1", int(w2 / 0.32))
+        bus = strap("m3", strap_x - (length + row) / 2, 7.0, row)
+        vias = cuts("via3", 11, 6) + cuts("via4", 3, 2)
         riser = strap("m5", w2 + 6.0, 6.0)
         halves.append(per_strip / strips + bus + vias + riser)
     result["drain: M2 drains to the drain pin"] = parallel(*halves)
 
-    # source: M1 source strips, m3 strip, m4 plate, m5 riser to the vss label
+    # source: M1 source strips, m3 strip and m4 plate, m5 sheet to the vss label
     n_source = (m1a[0] + m1b[0]) / 2 + 1
     strips = (cuts("via1", 4) + cuts("via2", 3)) / n_source
-    m3 = strap("m3", 0.0, 1.6, length)
-    plate = cuts("via3", int(length / 0.8), 2) + strap("m4", strap_x + 12.0 - length, 7.2, length)
-    riser = cuts("via4", 2, 4) + strap("m5", SY - 2.6 - SPINE[1], 3.5)
-    result["source: M1 sources to the vss pin"] = strips + m3 + plate + riser
+    plate = cuts("via3", int(length / 0.8), 2) + cuts("via4", int((length + 1.0) / 1.6) + 1, 4)
+    sheet = strap("m5", SY + m1a[1] + 2.6 - SPINE[1], strap_x - 5.0) + strap("m5", 15.0, BANK_Y - 1.0 - SPINE[0])
+    result["source: M1 sources to the vss pin"] = strips + plate + sheet
 
     # bank return: switch sources, row buses, trunk, stack, m5 to the vss label
     for name in ("Xpb0", "Xpb1", "Xdb0", "Xdb1", "Xdb2"):
@@ -110,10 +109,11 @@ def path_resistances(st, strap_x, m1a, m1b, banks, vss_x):
         rows = math.ceil(nfs / 34)
         row = (nfs / rows) * (0.33 + CAPSW[name]["XMs"]["l"]) + 0.33
         trunk_w = b["vss"][2] - b["vss"][0]
-        per_row = [strap("m1", 0.0, 1.5, row) + strap("m1", 14.0 * k, trunk_w, 0.0) / 2
+        per_row = [strap("m1", 0.0, 3.0, row) + strap("m1", 14.0 * k, trunk_w, 0.0) / 2
                    + (strap("m1", 1.3, 0.29) / (nfs / rows / 2 + 1)) for k in range(rows)]
-        stack = cuts("via1", 7, 4) + cuts("via2", 4, 3) + cuts("via3", 4, 3) + cuts("via4", 1)
-        out = strap("m5", BANK_Y + 1.0 - SPINE[1], trunk_w) + strap("m5", abs(b["vss"][0] - vss_x), SPINE[1] - SPINE[0])
+        stack = cuts("via1", 7, 4) + cuts("via2", 8, 10) + cuts("via3", 8, 10) + cuts("via4", 2, 3)
+        out = (strap("m5", BANK_Y + 1.0 - SPINE[1], trunk_w + 1.6)
+               + strap("m5", abs(b["vss"][0] - vss_x), BANK_Y - 1.0 - SPINE[0]))
         result[f"bank return: {name[1:]} switch sources to the vss pin"] = parallel(*per_row) + stack + out
 
     # Cblk: dtune connectors and the bottom plate out to the coil pin
@@ -274,8 +274,8 @@ def main():
         to_consumer(en, pins["en_pa"][0], pins["en_pa"][1] + 0.5)
         to_consumer(en_b, pins["en_pa_b"][0], pins["en_pa_b"][1] + 0.5)
         vx1, vy1, vx2, vy2 = pins["vss"]
-        d.via("m2", "m5", vx1 + 0.4, vy1 + 0.1, vx2 - 0.4, vy1 + 1.4)
-        d.box("m5", vx1, SPINE[0], vx2, vy1 + 1.5)
+        d.via("m2", "m5", vx1 + 0.4, vy1 - 1.6, vx2 + 1.2, vy1 + 1.4)
+        d.box("m5", vx1, SPINE[0], vx2 + 1.6, vy1 + 1.8)
         x += pins["width"] + 3.0
         if name == "Xdb2":
             x += 4.0
@@ -312,6 +312,7 @@ def main():
     d.via("m1", "m5", rx - 0.5, lower[1] - 2.6, rx + 0.85, lower[1] - 1.4)
     d.box("m1", rx + 0.05, lower[1] - 2.6, rx + 0.3, lower[1] + 0.5)
     d.box("m5", rx - 0.6, SPINE[0], rx + 1.0, lower[1] - 1.2)
+    d.box("m5", banks["Xpb1"]["vss"][2], SPINE[0], rx + 1.0, max(lower[1] - 1.0, BANK_Y + 2.8))
     d.tap(rx - 0.5, ry0 - 6.0 + 0.2, rx + 0.85, ry0 - 6.0 + 0.8, "p")
 
     # ------------------------------------------------------------------------
@@ -327,12 +328,26 @@ def main():
     xs, ys = pre["vss"]
     d.box("m5", xs - 1.0, SPINE[0], xs + 1.0, ys)
 
+    # pre-driver source rail widened and stacked to m5 along its length; the
+    # gap at x 20 to 28 keeps the m4 pads off the vdd riser
+    rail = ys - 0.3
+    d.box("m1", xs - 63.5, rail - 1.2, xs + 1.0, rail + 0.6)
+    for x0 in (2.0, 6.0, 10.0, 14.0, 18.0, 28.0, 32.0, 36.0, 40.0, 44.0, 48.0, 52.0, 56.0):
+        d.via("m1", "m5", x0, rail - 1.1, x0 + 2.4, rail + 0.4)
+    d.box("m5", 1.0, SPINE[0], xs + 1.5, rail + 0.9)
+
     # ------------------------------------------------------------------------
     # vss spine on m5, over the channel
     # ------------------------------------------------------------------------
 
     right = max(x, px2 + 4.0)
     d.box("m5", 0.0, SPINE[0], right, SPINE[1])
+    d.box("m5", 0.0, SPINE[1], right, BANK_Y - 1.0)
+
+    # M1 source plate to the spine on an m5 sheet over segment B
+    w1 = m1a[1]
+    d.cut_array("via4", SX + 0.4, SY - 2.2, SX + st["length"] + 2.2, SY + w1 + 2.2, pitch=1.6)
+    d.box("m5", SX, SPINE[0], SX + strap_x - 5.0, SY + w1 + 2.6)
     d.via("m1", "m5", row_end - 3.0, 0.1, row_end - 0.4, 0.9)
     d.box("m1", 0.0, 0.0, row_end, 1.0)
     d.box("m5", row_end - 3.0, 0.0, row_end, SPINE[1])

@@ -81,11 +81,14 @@ def predriver(d, ox, oy, size):
     for y in (15.0, 20.0, 25.0, 28.0):
         d.via("m1", "m3", -1.8, y - 0.1, -1.6, y + 0.1)
 
-    # g: M1 gate bar to Rf and to the Cin bottom plate
+    # g: M1 gate bar to Rf and to the Cin bottom plate, the bar strapped on m3
     bx1, by1, bx2, by2 = m1["bars"]["T"]
     gy = (by1 + by2) / 2
-    d.box("m1", -4.5, by1, bx2 + 0.8, by2)
-    d.via("m1", "m2", -4.375, gy - 0.075, -4.225, gy + 0.075)
+    d.box("m1", -5.6, by1, bx2 + 0.8, by2)
+    d.via("m1", "m2", -5.4, gy - 0.075, -3.4, gy + 0.075)
+    d.box("m3", 0.0, gy - 0.5, bx2, gy + 0.5)
+    for x in m1["strips"][0::2]:
+        d.via("m1", "m3", x - 0.075, gy - 0.075, x + 0.075, gy + 0.075)
     d.via("m1", "m2", bx2 + 0.5, gy - 0.075, bx2 + 0.65, gy + 0.075)
     lower, upper = d.res_hpo(44.5, 9.0, size["XRf"]["w"], size["XRf"]["l"])
     d.box("m2", bx2 + 0.42, gy - 0.15, 47.66, gy + 0.15)
@@ -97,9 +100,9 @@ def predriver(d, ox, oy, size):
 
     # Cin: rf_in on top, g below
     cin = d.mim(0.0, 40.0, size["XCin"]["w"], size["XCin"]["l"])
-    d.box("m2", -4.46, gy, -4.14, 45.2)
-    d.via("m2", "m3", -4.4, 44.9, -4.2, 45.1)
-    d.box("m3", -4.5, 44.5, 0.0, 45.5)
+    d.box("m2", -5.4, gy - 0.16, -3.4, 45.5)
+    d.via("m2", "m3", -5.3, 44.7, -3.5, 45.3)
+    d.box("m3", -5.6, 44.5, 0.0, 45.5)
 
     # enable inverter, right of Rf, in its own vdd well
     c = 57.0
