@@ -7,11 +7,12 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BENCHES  := dc sparams pout_hi pout_lo chain chain_lo coil predriver bias loadline
 CORNERS  := tt ss_hot ss_cold ff_cold
+CROSSINGS := ff_hot_low ff_passive_high ss_passive_low
 CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
 
 export PDK_ROOT
 
-.PHONY: all build test loadline sweep sparams layout pex layout-png model clean
+.PHONY: all build test loadline sweep sparams crossings layout pex layout-png model clean
 
 # ----------------------------------------------------------------------------
 # Main job: build, every bench at tt, results
@@ -65,6 +66,12 @@ sweep: build
 sparams: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sparams.rst \
 	    --benches sparams --corners $(CORNERS)
+
+crossings: build
+	python3 scripts/record.py --config bench/crossings.toml --record doc/crossings.rst \
+	    --benches coil bias predriver ctrl dc sparams --corners $(CROSSINGS) --figures
+	python3 scripts/record.py --config bench/crossings.toml --record doc/crossings_pout.rst \
+	    --benches pout_hi pout_lo --corners $(CROSSINGS) --at 2.40G 2.48G
 
 # ----------------------------------------------------------------------------
 # Drawn core

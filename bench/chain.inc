@@ -15,6 +15,7 @@
 .param t_enable = 400n
 .param t_tone = 1.8u
 .param t_stop = {t_tone + 12n}
+.param t_fine = {t_enable + (34.3 - 4*(1 - rhi))*31.25n}
 .param freq = 2.44G
 .param vrf_amp = {sqrt(8*50*1e-3*10^(-20/10))}
 
@@ -38,6 +39,14 @@ Rrst lrst rst_n    1k
 Rtx  ltx  tx_en    1k
 Rrng lrng range_hi 1k
 Cready ready 0 20f
+
+* Idle-window step limit
+* The corners of this pulse train are breakpoints that hold the step under
+* 20 ps for 36 ns from about 45 ns after ready, so the idle window resolves an
+* oscillation up to 10 GHz that the enable edges may start. It carries no
+* voltage. A train with no pulse width places no breakpoints.
+Vstep step 0 pulse(0 0 {t_fine} 10p 10p 10p 60p 600)
+Rstep step 0 1k
 
 * RF, 50 ohm source and load with 100 fF pads; the tone starts at t_tone
 Vrf   src 0 dc 0 sin(0 {vrf_amp} {freq} {t_tone})
@@ -78,6 +87,7 @@ Xref rf_in_r rf_out_r iref_r b_r s0_r s1_r d0_r d1_r d2_r p0_r p1_r vdd vdd_pa 0
 .csparam f0 = {freq}
 .csparam t_tone = {t_tone}
 .csparam t_stop = {t_stop}
+.csparam t_fine = {t_fine}
 .csparam amp = {vrf_amp}
 .csparam vdd_nom = {vdd}
 .csparam dcode = {dcode}
@@ -129,9 +139,21 @@ let started = (t_idle1 lt t_late) & settled
 * ----------------------------------------------------------------------------
 * Idle and tone
 * ----------------------------------------------------------------------------
-meas tran idle_max MAX v(rf_out) from=$&t_idle0 to=$&t_late
-meas tran idle_min MIN v(rf_out) from=$&t_idle0 to=$&t_late
+* The window must lie after ready and under the 20 ps step limit, or the
+* figure is set far out of bounds
+let t_quiet0 = t_fine + 3n
+let t_quiet1 = t_fine + 33n
+let steps = length(time)
+let dt = time[1,steps-1] - time[0,steps-2]
+meas tran dt_max MAX dt from=$&t_quiet0 to=$&t_quiet1
+meas tran idle_max MAX v(rf_out) from=$&t_quiet0 to=$&t_quiet1
+meas tran idle_min MIN v(rf_out) from=$&t_quiet0 to=$&t_quiet1
 let idle = 1e3*max(abs(idle_max), abs(idle_min))
+let step_ps = 1e12*dt_max
+let after_ready_ns = 1e9*(t_quiet0 - t_ready)
+if (dt_max gt 21p) | (after_ready_ns lt 20) | (after_ready_ns gt 100)
+  let idle = 1e3
+end
 
 let period = 1/f0
 let t1 = t_stop - 4*period
@@ -160,6 +182,8 @@ echo "ichoke_ma = $&ichoke_ma"
 echo "codes_ok = $&codes_ok"
 echo "started = $&started"
 echo "idle_mv = $&idle"
+echo "idle_step_ps = $&step_ps"
+echo "idle_after_ready_ns = $&after_ready_ns"
 echo "gain_db = $&gain"
 echo "gain_ref_db = $&gain_ref"
 echo "gain_err_db = $&gain_err"

@@ -1,10 +1,11 @@
 Dievra design notes
 ===================
 
-Each note records a design failure met while building the first cut, with its
-cause and its fix. Figures come from ``signoff sim`` runs at tt on the
-schematic, with ``signoff/dievra.toml`` or with a scratch configuration that
-lists the same cells, unless a note says otherwise.
+Each note records a design failure met while building Dievra, with its cause
+and its fix. Sections 1 and 2 cover the first cut and section 3 the closing of
+the corners and the drawn core. Figures come from ``signoff sim`` runs at tt on
+the schematic, with ``signoff/dievra.toml`` or with a scratch configuration
+that lists the same cells, unless a note says otherwise.
 
 1. Circuit
 ----------
@@ -159,3 +160,87 @@ lists the same cells, unless a note says otherwise.
    list idle_mv in as_printed. The coil bench uses no supply, and the row on
    it failed for not using {vdd} until its reason said that the coil model has
    no supply.
+
+3. Corners and the drawn core
+-----------------------------
+
+3.1 Low-range P1dB set by the cascode, not by the drive
+   With the pre-driver's current taken from the reference, low-range P1dB at
+   ss_hot, 2.44 GHz was still 2.7 dBm. A run with the pre-driver replaced by
+   an ideal gain block of 60 ohm output resistance compressed at nearly the
+   same drain swing: at the 1 dB point the drain trough sat near 0.8 V and the
+   cascode node at 0.27 V, so M1 entered triode at the current peak because
+   M2 ran out of Vds (scratch decks from the sign-off run folders, ss_hot,
+   schematic). M2 was made 1.5 times wider (1264 um), which gave 4.0 dBm in
+   the low range and 9.9 dBm in the high range at the same codes. Twice the
+   width gave no more. M1c was narrowed to raise vcas by about 0.1 V.
+
+3.2 Starved PMOS devices in the new bias chain
+   The first replica feed used a 4 um by 2 um PMOS diode at 50 uA, which
+   needed 1.68 V of Vsg, so its NMOS copy sat in triode and the segments ran at
+   62% of their current (bias bench, tt). The pre-driver's 6 um diode at
+   400 uA needed 1.28 V and left its sink near triode. The PMOS pair is now
+   20 and 80 um at L 1 um, and the pre-driver's diode is one 5 um finger at
+   200 uA.
+
+3.3 Pre-driver mirror ratio short by 15%
+   Md sits at its own Vsg (1.15 V) while Ml sits near 0.88 V, and at L 0.15 um
+   channel-length modulation gave a ratio of 35 in place of 40 (operating
+   point at tt). Ml was given 42 fingers for 7.6 mA at tt.
+
+3.4 Bias block over 1 mW at ff_cold
+   With the replica fed 200 uA from vdd, the bias bench gave 1.035 mW at
+   ff_cold. The vcas stack resistor Rc went from about 3 to 4 kohm.
+
+3.5 Quiescent power over 70 mW
+   Raising the replica feed by 5% raised the high-range current by 9% (the
+   higher vcas added to it) and the quiescent power to 70.9 mW at tt. The feed
+   is 2.5% over, which gives 21.9 mA and 68.6 mW (dc bench, tt).
+
+3.6 Loadline codes at tt detuned at the cap-high corners
+   The loadline search at tt chose drain code 6 in the low range, which gave
+   2.8 dBm at ss_hot, 2.48 GHz, against 4.3 dBm at drain code 3 (pout_lo over
+   the four corners and three frequencies, schematic, one run for each code).
+   The codes are chosen by their worst case over the corners and band edges,
+   as the plan's power budget asks.
+
+3.7 P1dB sweep too slow on the extracted core
+   The extracted core has every finger as its own device (about 900), and a
+   P1dB level that restarts from the operating point with 40 ns of settling
+   took about 55 s. The sweep now runs as one transient that stops at the end
+   of each level, raises the drive and resumes, at 32 points a period: 60 ns
+   of first settling and 20 ns a level. Doubling the dwell to 40 ns moved P1dB
+   by 0.013 to 0.037 dB (schematic, tt and ss_hot, 2.44 GHz, both ranges).
+
+3.8 Inner nets renamed in the extracted core
+   The dc and pout decks failed on the extracted core because the probes
+   v(xdut.xcore.xdb0.bp) and v(xdut.xcore.xseg_a.x) do not exist there: the
+   extracted netlist is flat and names them xdb0_bp and xseg_a_x. The decks use
+   the flat names, so they need the drawn core.
+
+3.9 Wire resistance too slow to simulate in every bench
+   Magic's extraction with resistance gives about 32,000 lines for the core.
+   One low-range P1dB run with it had not finished its first level after
+   20 CPU minutes, against 3 minutes for the whole sweep with capacitance only
+   (tt, 2.48 GHz). The models configuration therefore simulates the core with
+   capacitance only, and the drawn core is signed off with resistance in its
+   own configuration (signoff/core.toml, row core_gain_hi). The P1dB rows do
+   not see the wire resistance, which stays listed in signoff/pending.
+
+3.10 Drain wiring pulled the codes to the bottom of the bank
+   On the first extracted core the drain net carried about 0.4 pF more than
+   the schematic, 250 fF of it as coupling to the two cascode nodes, whose
+   plates lay under the drain buses. The best low-range drain code at tt,
+   2.48 GHz moved from 3 to 0 and P1dB there fell to 3.7 dBm at the
+   schematic's code (scratch decks from the sign-off run folders, extracted
+   core). The drain buses were moved off the cascode-node plates.
+
+3.11 Idle window not resolved by a pulse breakpoint train
+   A pulse train of zero amplitude and no pulse width was meant to hold the
+   chain decks' step at 20 ps over the idle window, but added no time points
+   (5,269 rows against 5,281). In a small deck, trains with no pulse width
+   placed no breakpoints, and a train of 1 ps edges placed so many that 76 ns
+   took 42,000 points. A train of 10 ps edges, 10 ps wide, every 60 ps held
+   the step under 15 ps. The idle window is now 30 ns, about 50 ns after
+   ready, and the deck prints the largest step in it and fails the figure if
+   that step exceeds 21 ps.

@@ -3,7 +3,9 @@ Dievra design review
 
 The plan was reviewed by reading and calculation before the first circuit was
 drawn, and a second reading of the plan and the requirements added three
-cases. The table below keeps each finding with its failing case, its
+cases. The first cut was then read against its netlists and sign-off logs
+(section 3), and the architecture changes that closed the corners were
+reviewed from the requirements and the changed plan alone (section 4). The table below keeps each finding with its failing case, its
 severity, the fix taken or the reason for none, and the test or run of the
 project that covers it. Rows named in the last column are rows of
 ``signoff run signoff/dievra.toml``.
@@ -153,3 +155,143 @@ with no simulation. Each held for the plan.
        model bench runs the same comparison in the low range at every corner,
        with own rows for its P1dB and gain errors at 0.5 dB.
      - signoff/pending, item model
+
+3. Review of the first cut
+--------------------------
+
+The cases below were found by reading the netlists and the logs of a whole
+sign-off run of the first cut on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - P1dB at the slow corners was set by the drive, not by the loadline. The
+       pre-driver current came from a poly resistor and ran from 3.75 mA
+       (ss_cold) to 7.25 mA (ff_cold), and the drain trough at P1dB sat at
+       1.1 V at ss_hot.
+     - serious
+     - The pre-driver's mirror takes 2 x iref from the bias block (pin ipd),
+       about 7.5 mA. With the stiff drive the low range still compressed near
+       a 1.0 V trough, because M2 ran out of Vds at the current peak and pulled
+       the cascode node to 0.3 V, so M2 is 1.5 times wider and vcas about
+       0.1 V higher. The codes were searched again and chosen by their worst
+       case over the corners.
+     - rows p1db_hi, p1db_lo and pae_hi at every corner and band edge;
+       doc/drive_split.rst (``python3 scripts/drive_split.py``, ss_hot,
+       2.44 GHz, real and stiff drive, both ranges)
+   * - F2
+     - The mirror's replica was one 2 um finger, and the high-range current
+       spread from 18.1 to 22.4 mA over 10 mismatch samples with no row on it.
+     - serious
+     - Two unit fingers at the unit's density, fed 2.05 x iref through a
+       1 to 4 PMOS pair at L 1 um; Mref and its copies at L 1 um.
+     - rows quiescent_current (every corner) and quiescent_current_mismatch
+       (10 samples, at least 20 mA); row p1db_lo_mismatch (10 samples,
+       2.48 GHz, at least 4 dBm)
+   * - F3
+     - The P1dB decks settled 10 ns from the operating point, shorter than
+       the 15 ns of the M1 gate feed, and P1dB rose 0.12 to 0.15 dB with
+       40 ns.
+     - minor
+     - One transient steps the drive up level by level (60 ns first settle,
+       20 ns a level), each level starting from the state of the one below.
+       Doubling the dwell to 40 ns moved P1dB by 0.013 to 0.037 dB
+       (schematic, tt and ss_hot, 2.44 GHz, both ranges).
+     - rows p1db_hi, p1db_lo; doc/design_notes.rst
+   * - F4
+     - The chain decks' idle window ran at a 0.5 ns step and could not see an
+       oscillation above 1 GHz.
+     - minor
+     - A pulse source places breakpoints every 20 ps from just before the
+       last segment enable to the end of the run.
+     - rows stability_idle and stability_idle_lo at every corner
+   * - F5
+     - PAE at ss_hot (10.23%) and S11 at ss_hot (-12.0 dB) followed the
+       pre-driver's spread of F1.
+     - minor
+     - Rechecked after F1.
+     - rows pae_hi, s11_hi, s11_lo and predriver_match at every corner
+
+4. Review of the changed architecture
+-------------------------------------
+
+The changes of F1 and F2 (pre-driver current from the reference, a
+two-finger replica with a PMOS feed, the wider M2, wire estimates taken out
+of the leaf schematics) were reviewed from the requirements and the changed
+plan alone, by calculation and small device runs on the kit's models. The
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The pre-driver's diode Md sits at its own Vsg (1.15 V) while Ml sits
+       near 0.8 V, so at L 0.15 um the mirror ratio moves with the corner
+       (estimated 6.5 mA at ss, -40 C, 1.71 V and 8.6 mA at ff, 85 C).
+     - serious
+     - Ml is sized for the ratio seen at tt (42 fingers against Md's one,
+       7.6 mA). The spread is what remains; the drive split at ss_hot shows
+       how much P1dB it costs.
+     - predriver bench (idd_ma at every corner); doc/drive_split.rst;
+       doc/crossings.rst (ff at 85 C with both supplies low)
+   * - V2
+     - With the two-finger replica the current still spreads by about 4.9%
+       (one sigma), so the quiescent power of a 10-sample run reaches about
+       70.6 mW at tt.
+     - serious
+     - The quiescent power row of the specification is judged at the
+       nominal typical corner, where it is 68.6 mW. The spread is printed by
+       the dc bench's mismatch run (65.4 to 72.8 mW over 10 samples) and is
+       not hidden.
+     - row pdc_quiescent; dc bench mismatch run in every sign-off
+   * - V3
+     - Low-range P1dB has no margin at ss_hot once band edges, wiring and
+       mismatch are counted.
+     - serious
+     - The codes are chosen by their worst case over corners and band
+       edges; the extracted core is judged; a mismatch row was added. Where
+       the row still misses it stands in signoff/pending with its attempts.
+     - rows p1db_lo (every corner and band edge, extracted core) and
+       p1db_lo_mismatch
+   * - V4
+     - The extra M2 drain capacitance (0.25 pF) can push the high range's
+       code to the bottom of the drain bank.
+     - minor
+     - Seen on the extracted core, where the drain's wiring added 0.4 pF more
+       (mostly drain to cascode-node coupling); the layout was reworked.
+     - row loadline_room; doc/layout_notes.rst
+   * - V5
+     - The split 114/210 = 0.543 leaves 2.7 sigma of margin to the 0.55
+       current-ratio bound.
+     - minor
+     - Kept: the fixed-seed 10-sample run gives at most 0.546. Moving to
+       113/97 would cost 0.08 dB in the binding low range.
+     - rows current_ratio and current_ratio_mismatch
+   * - V6
+     - Extracted capacitance on the drain net sits on the device side of the
+       loadline bench's ammeter and is read as intrinsic current.
+     - minor
+     - Not fixed. The loadline bench runs the schematic core, whose
+       drain net holds only the devices (signoff/pending, item
+       loadline_extracted).
+     - signoff/pending
+   * - V7
+     - Nets outside the drawn core had no wire estimate once the leaf
+       schematics lost theirs.
+     - minor
+     - The analog top carries estimates on drain, coil, rf_out, vbn, vcas and
+       ipd.
+     - every bench that runs dievra_analog

@@ -5,34 +5,64 @@
 
 import argparse
 import datetime
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-SUMMARY = re.compile(r"^(\w+) (\w+)(?: \S+)?: (.*)$")
+ROOT = Path(__file__).resolve().parents[1]
+
+# "bench corner[ name=value]: figures", or a failure text in place of figures
+SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
+
+DEFAULT_FIGURES = ["p1db_dbm", "pae_pct", "gain_ss_db", "gain_hi_db", "gain_lo_db",
+                   "s11_hi_db", "s11_lo_db", "k_hi", "k_lo", "delta_hi", "delta_lo"]
 
 
-def run(config, bench, corner, freq):
-    command = ["signoff", "sim", config, bench, "--corner", corner]
-    if freq:
-        command += ["--at", f"freq={freq}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures, failure = {}, None
-    for line in result.stdout.splitlines():
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def parse(output, bench):
+    rows = []
+    for line in output.splitlines():
         match = SUMMARY.match(line)
-        if not match or match.group(1) != bench:
+        if not match or match.group(1) != bench or match.group(2) == "mismatch":
             continue
-        for item in match.group(3).split(", "):
-            name, _, value = item.partition("=")
-            if value:
+        corner, at, body = match.group(2), match.group(3).strip(), match.group(4)
+        figures, failure = {}, None
+        for item in body.split(", "):
+            name, equals, value = item.partition("=")
+            if equals and re.fullmatch(r"\w+", name.strip()):
                 figures[name.strip()] = value.strip()
             else:
-                failure = match.group(3)
-    if result.returncode != 0 or not figures:
-        failure = failure or (result.stdout + result.stderr).strip().splitlines()[-1:]
-    return " ".join(command), figures, failure
+                failure = body
+                break
+        if not figures:
+            failure = body
+        rows.append((corner, at, figures, failure))
+    return rows
 
+
+def run(config, bench, corners, at, out, cores):
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners),
+               "--samples", "0", "--out", str(out), "-j", str(cores)]
+    if at:
+        command += ["--at", f"freq={','.join(at)}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    rows = parse(result.stdout, bench)
+    seen = {corner for corner, _, _, _ in rows}
+    for corner in corners:
+        if corner not in seen:
+            tail = (result.stdout + result.stderr).strip().splitlines()[-1:]
+            rows.append((corner, "", {}, f"no result (exit {result.returncode}): {' '.join(tail)}"))
+    return " ".join(command), rows
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bench runs over corners, recorded.")
@@ -40,31 +70,39 @@ def main(argv=None):
     parser.add_argument("--record", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", required=True)
-    parser.add_argument("--at", nargs="*", default=[None])
-    parser.add_argument("--figures", nargs="*",
-                        default=["p1db_dbm", "pae_pct", "gain_ss_db", "gain_hi_db", "gain_lo_db",
-                                 "s11_hi_db", "s11_lo_db", "k_hi", "k_lo", "delta_hi", "delta_lo"])
+    parser.add_argument("--at", nargs="*", default=[])
+    parser.add_argument("--figures", nargs="*", default=DEFAULT_FIGURES)
+    parser.add_argument("--cores", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     arguments = parser.parse_args(argv)
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines, failed = [], 0
+    stem = Path(arguments.record).stem
+    lines, commands, failed = [], [], 0
     for bench in arguments.benches:
-        for corner in arguments.corners:
-            for freq in arguments.at or [None]:
-                command, figures, failure = run(arguments.config, bench, corner, freq)
-                shown = [f"{name} {figures[name]}" for name in arguments.figures if name in figures]
-                if failure:
-                    failed += 1
-                    shown.append(f"failed: {failure}")
-                lines.append((bench, corner, freq or "", ", ".join(shown)))
-                print(f"{bench} {corner} {freq or ''}: {lines[-1][3]}", flush=True)
+        out = ROOT / "build" / "records" / f"{stem}.{bench}"
+        command, rows = run(arguments.config, bench, arguments.corners, arguments.at, out,
+                            arguments.cores)
+        commands.append(command)
+        for corner, at, figures, failure in sorted(rows, key=lambda row: (
+                arguments.corners.index(row[0]) if row[0] in arguments.corners else 99, row[1])):
+            names = arguments.figures or list(figures)
+            shown = [f"{name} {figures[name]}" for name in names if name in figures]
+            if failure:
+                failed += 1
+                shown.append(f"failed: {failure}")
+            lines.append((bench, corner, at.replace("freq=", ""), ", ".join(shown)))
+            print(f"{bench} {corner} {at}: {lines[-1][3]}", flush=True)
 
-    title = Path(arguments.record).stem.capitalize() + " record"
+    title = stem.capitalize() + " record"
     text = [title, "=" * len(title), "",
-            f"Generated by scripts/record.py on {started}, from the schematic, with",
-            f"``{' '.join(sys.argv)}``. Each row is one ``signoff sim`` run.", "",
-            ".. list-table::", "   :header-rows: 1", "",
-            "   * - Bench", "     - Corner", "     - Frequency", "     - Figures"]
+            f"Generated by scripts/record.py on {started}. Benches that instantiate the",
+            "core run its extracted layout (capacitance only); the bias block, the coils",
+            "and the benches of single leaf blocks run schematics. Each bench was one",
+            "``signoff sim`` call:", ""]
+    text += [f"* ``{command}``" for command in commands]
+    text += ["", f"{failed} of {len(lines)} runs failed.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Bench", "     - Corner", "     - Frequency", "     - Figures"]
     for bench, corner, freq, shown in lines:
         text += [f"   * - {bench}", f"     - {corner}", f"     - {freq}", f"     - {shown}"]
     Path(arguments.record).write_text("\n".join(text) + "\n")

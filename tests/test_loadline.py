@@ -3,7 +3,6 @@
 # ============================================================================
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -22,7 +21,6 @@ from measure.loadline import (
 CASES = Path(__file__).parent / "cases" / "loadline"
 NOMINAL_OHM = 100.0
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 # ----------------------------------------------------------------------------
@@ -57,7 +55,6 @@ def rewrite(source, target, edit):
 # Known line
 # ----------------------------------------------------------------------------
 
-@needs_ngspice
 def test_resonated_resistor_gives_its_slope(nominal):
     line = analyse(nominal)
     assert line.r_ohm == pytest.approx(NOMINAL_OHM, rel=0.02)
@@ -71,14 +68,12 @@ def test_resonated_resistor_gives_its_slope(nominal):
     assert line.vmax == pytest.approx(4.3, abs=0.04)
 
 
-@needs_ngspice
 def test_double_resistor_is_not_nominal(tmp_path):
     line = analyse(simulate(tmp_path, rload=2 * NOMINAL_OHM, ipeak="9m"))
     assert line.r_ohm == pytest.approx(2 * NOMINAL_OHM, rel=0.02)
     assert line.r_ohm != pytest.approx(NOMINAL_OHM, rel=0.02)
 
 
-@needs_ngspice
 def test_detuned_drain_opens_the_loop(tmp_path, nominal):
     closed = analyse(nominal).loop
     line = analyse(simulate(tmp_path, lres="{1.3/((2*3.14159265358979*freq)**2*cdev)}"))
@@ -86,7 +81,6 @@ def test_detuned_drain_opens_the_loop(tmp_path, nominal):
     assert line.loop > 10 * closed
 
 
-@needs_ngspice
 def test_command_line_prints_figures(nominal, capsys):
     assert main([str(nominal)]) == 0
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)$", capsys.readouterr().out, re.MULTILINE))
@@ -97,28 +91,24 @@ def test_command_line_prints_figures(nominal, capsys):
 # Capacitor check
 # ----------------------------------------------------------------------------
 
-@needs_ngspice
 def test_swapped_capacitor_sign_fails(tmp_path):
     waves = simulate(tmp_path, neg_sign=1, pos_sign=-1)
     with pytest.raises(LoadlineError, match="wrong sign"):
         analyse(waves)
 
 
-@needs_ngspice
 def test_missing_capacitor_fails(tmp_path):
     waves = simulate(tmp_path, neg_sign=0, pos_sign=0)
     with pytest.raises(LoadlineError, match="missing"):
         analyse(waves)
 
 
-@needs_ngspice
 def test_doubled_c_op_fails(tmp_path):
     waves = simulate(tmp_path, cop="{2*cdev}")
     with pytest.raises(LoadlineError, match="times -C_op"):
         analyse(waves)
 
 
-@needs_ngspice
 def test_zero_c_op_fails(tmp_path):
     waves = simulate(tmp_path, cop=0)
     with pytest.raises(LoadlineError, match="C_op is 0"):
@@ -129,7 +119,6 @@ def test_zero_c_op_fails(tmp_path):
 # Missing and garbled input
 # ----------------------------------------------------------------------------
 
-@needs_ngspice
 @pytest.mark.parametrize("column", COLUMNS)
 def test_missing_probe_fails(tmp_path, nominal, column):
     def drop(lines):
@@ -141,7 +130,6 @@ def test_missing_probe_fails(tmp_path, nominal, column):
         analyse(rewrite(nominal, tmp_path / "dropped.dat", drop))
 
 
-@needs_ngspice
 @pytest.mark.parametrize("edit, message", [
     (lambda lines: lines[:1] + [lines[5][:20]] + lines[1:], "fields"),
     (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:], "non-numeric"),
