@@ -48,9 +48,15 @@ build/ctrl/codes.inc: rtl/ctrl.sv scripts/codes_inc.py
 
 test: build
 	python3 -m pytest -q tests
-	signoff run -v $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "--- signoff run -v $$config"; \
+	    signoff run -v $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Recorded sweeps

@@ -15,97 +15,148 @@ Segment A's and segment B's M1 share one row of 2 um fingers. The fingers are
 placed in drain-sharing pairs, and the pairs of A and B alternate along the
 row with the surplus pairs of A spread evenly. A's gates join a bar above the
 row and B's a bar below. Each segment's M2 is its own row of 8 um fingers,
-A's above the M1 row and B's below, and the two cascode nodes are metal3
-plates between the rows. The drains of both M2 rows join on metal3 buses and
-a metal5 strap. The drain bank sections carry Cblk above them. The port bank
-and the 10 kohm DC path sit to the right. The seven level shifters form a row
-at the bottom, and their outputs reach the switches through a channel of
-metal3 tracks.
+A's above the M1 row and B's below. Each cascode node is a metal1 and metal2
+bar between the M1 row and its M2 row, reached by the M1 drain strips on
+metal2 and by the M2 source strips on metal1, so no cascode-node metal lies
+under the drain wiring. The M2 drain strips rise to metal2 only over the
+2 um of the finger next to the drain bus. The drains of both M2 rows join on
+metal3 and metal4 buses on the far side of each row and on a 10 um metal5
+strap right of the stage.
+
+Each gate bar of the output stage carries a metal3 strap along its length,
+tied down at every fourth source position. The Cc top plates reach the M1
+straps on a metal4 strip left of the M2 rows. The Cg top plates reach the M2
+straps over the drain buses on two metal5 bridges each. The M1 sources rise
+on their own strips to a metal4 plate over the row and through via4 to the
+metal5 sheet over segment B. That sheet has a slot over segment B's drain
+bus, crossed by three ribs, and a hole around each bridge. The drain bank
+sections carry Cblk above them. The port bank and the 10 kohm DC path sit to
+the right. The seven level shifters form a row at the bottom, and their
+outputs reach the switches through a channel of metal3 tracks under the vss
+spine.
 
 The straps that carry the stage current are given in the table below, with
 the kit's DC limit for each layer (technology LEF, 90 C).
 
-====================================  ===============  ==========  ============  =========
-Strap                                 Metal            Width       DC density    Limit
-====================================  ===============  ==========  ============  =========
-Drain bus of each M2 row              metal3, metal4   3.5 um      1.6 mA/um     6.8 mA/um
-Drain strap to the drain pin          metal5           6.0 um      3.5 mA/um     10.17 mA/um
-Source plate over M1                  metal4           7.2 um      2.9 mA/um     6.8 mA/um
-Source sheet over segment B           metal5           107 um      0.2 mA/um     10.17 mA/um
-vss spine                             metal5           14.5 um     1.4 mA/um     10.17 mA/um
-====================================  ===============  ==========  ============  =========
+=======================================  ===============  ==========  ============  =========
+Strap                                    Metal            Width       DC density    Limit
+=======================================  ===============  ==========  ============  =========
+Drain bus of each M2 row                 metal3, metal4   3.5 um      1.6 mA/um     6.8 mA/um
+Drain strap to the drain pin             metal5           10.0 um     2.1 mA/um     10.17 mA/um
+Source sheet, across its slot            metal5           36 um       0.6 mA/um     10.17 mA/um
+vss spine                                metal5, metal4   14.5 um     1.4 mA/um     10.17 mA/um
+=======================================  ===============  ==========  ============  =========
 
 The densities are for 21 mA of DC (11.3 mA, segment A's share, for one M2
-row's bus, split over both metals). At the 42 mA peak the RMS current stays
-below the kit's AC limits (14.9 mA/um on metal3 and metal4, 22.34 mA/um on
-metal5).
+row's bus, split over both metals). The sheet is 36 um wide where it crosses
+its slot, counting the left neck and the three ribs, and the spine's metal4
+is 12.1 um wide under its 14.5 um of metal5. The M1 source current leaves
+the row through via3 and via4 spread along its 101 um. At the 42 mA peak the RMS
+current stays below the kit's AC limits (14.9 mA/um on metal3 and metal4,
+22.34 mA/um on metal5). The vss pin is labelled on the spine below the middle
+of the source sheet, so the output stage's return reaches it without running
+along the spine.
 
-2. Path resistance
+2. Drain net capacitance
+------------------------
+
+The capacitance of the drain net to other nets was read from the C lines of
+Magic's capacitance-only extraction (``signoff extract`` with ``parasitics =
+"c"`` on build/layout/dievra_core.gds), before and after this rework. Device
+terminals are not counted, and every figure comes from the extracted layout.
+
+==========================================  ==========  ==========
+Coupling of the drain net to                Before      After
+==========================================  ==========  ==========
+Segment A's cascode node (xseg_a_x)         135.9 fF    66.9 fF
+Segment B's cascode node (xseg_b_x)         114.3 fF    56.1 fF
+vss                                         80.9 fF     60.4 fF
+Segment A's M2 gates (xseg_a_g2)            39.0 fF     45.2 fF
+Segment B's M2 gates (xseg_b_g2)            31.0 fF     38.0 fF
+M1 gates, both segments                     0.0 fF      1.1 fF
+rfd                                         0.7 fF      0.8 fF
+Total                                       402.0 fF    268.4 fF
+==========================================  ==========  ==========
+
+The coupling to the cascode nodes does not reach the 20 fF aimed at. Removing
+the metal3 plates from over the M2 rows saved only 48 fF of the 250 fF.
+Lifting the M2 sources off metal2 and metal3 saved 67 fF, and shortening the
+M2 drain strips on metal2 saved 11 fF more. With the drain wiring cut back to
+the top 2 um of each finger, the remainder stays at 67 and 56 fF, in the
+ratio of the finger counts (86 to 72). It is the sidewall coupling between
+the local interconnect and metal1 strips of M2's own drains and sources,
+0.83 um apart along 8 um fingers, which the schematic's model does not carry.
+It can only shrink with a different M2 finger layout.
+
+The coupling to vss fell by the slot in the source sheet and by cutting the
+metal4 source plate back from under the drain strap. The three ribs across
+the slot cost 12 fF and keep the source path short. The M2 gate straps and
+their bridges add 13 fF to the M2 gates, which are held at AC ground by Cg.
+The 60 fF to vss and the 2 fF to rfd and the M1 gates stay within the
+100 fF budget for nets that are not terminals of the stage's devices.
+
+3. Path resistance
 ------------------
 
 The core is signed off on Magic's resistance extraction (``parasitics =
-"rc"``). Its netlist was checked against the drawn geometry in two ways. The
-effective resistance of each path was solved from the extracted resistor
-network, with an equal current into every device terminal of the path and
-the pin as reference. Each net's resistors were then shorted in turn and
-bench/core.sp was run at tt on the result, which gives the gain that net's
-resistance costs.
+"rc"``). The effective resistance of each path was solved from the extracted
+resistor network, with an equal current into every device terminal of the
+path and the pin or MIM terminal as reference. The table below compares the
+"rc" netlist of the previous drawing with that of this rework, both from
+``signoff extract`` on build/layout/dievra_core.gds. The bank returns and the
+source paths are taken to the vss pin, which moved with this rework.
 
-Every net of the "rc" netlist is one connected network, so there are no split
-pieces or unconnected label shapes. The resistors of up to 6e14 ohm on vss and
-1.6e7 ohm on segment A's cascode node sit in parallel with small ones. With
-all 2,262 resistors above 1 Mohm removed from the final netlist, every net
-stays one piece and the gain at tt moves by less than 0.001 dB. The gain drop that "rc" showed on the first drawing was therefore real
-wire resistance, chiefly in the vss net (5.7 dB of the 8.4 dB drop). Of that,
-3.8 dB came from the pre-driver's source rail, a 0.6 um metal1 strip fed to
-metal5 at one end (10.9 ohm), and 1.4 dB from the M1 sources.
+=====================================  ==========  ==========
+Path                                   Previous    This
+                                       drawing     rework
+=====================================  ==========  ==========
+M2 drains to the drain pin             0.43 ohm    0.41 ohm
+M1 sources to the vss pin              0.49 ohm    0.43 ohm
+Port bank return, pb0                  1.25 ohm    0.96 ohm
+Port bank return, pb1                  1.40 ohm    0.85 ohm
+Drain bank return, db0                 3.34 ohm    3.25 ohm
+Drain bank return, db1                 2.08 ohm    2.09 ohm
+Drain bank return, db2                 1.54 ohm    1.62 ohm
+Pre-driver sources to the vss pin      1.08 ohm    1.04 ohm
+Pre-driver Cin to the M1 gates         21.9 ohm    16.8 ohm
+Cc top plate to the M1 gates, A        43.6 ohm    7.9 ohm
+Cc top plate to the M1 gates, B        45.2 ohm    8.9 ohm
+Cg top plate to the M2 gates, A        37.2 ohm    8.6 ohm
+Cg top plate to the M2 gates, B        40.3 ohm    10.0 ohm
+=====================================  ==========  ==========
 
-The table below gives each path before and after the rework, both from the
-printout of layout/core.py (nominal sheet and cut resistance) and from the
-"rc" netlist (``signoff extract`` on build/layout/dievra_core.gds).
+Most of what remains sits inside the devices as drawn, not in the wiring.
+Magic gives each diffusion contact 185 ohm, each poly contact 152 ohm, and
+poly 48 ohm per square, and every gate finger is contacted at one end only.
+This puts a floor of about 0.3 ohm under the M1 sources (six contacts on each
+2 um strip), about 0.5 ohm under the pre-driver's sources (eleven contacts on each 4 um
+strip), and several ohms
+under each gate feed, seen in the small spread between the best and the worst
+finger. The bank switches of db0 and db1 have six and thirteen 10 um
+fingers, so their contacts alone exceed the 0.5 ohm aimed at. The drain path
+misses 0.3 ohm for the same reason and for the length of the drain buses.
+The printout of layout/core.py estimates these paths from nominal sheet and
+cut values and leaves out the contacts and the bank stacks, so it runs well
+below the extracted figures.
 
-=====================================  ==========  ==========  ==========  ==========
-Path                                   Drawing,    Drawing,    Extracted,  Extracted,
-                                       before      after       before      after
-=====================================  ==========  ==========  ==========  ==========
-M2 drains to the drain pin             0.55 ohm    0.31 ohm    0.64 ohm    0.43 ohm
-M1 sources to the vss pin              2.00 ohm    0.09 ohm    1.38 ohm    0.49 ohm
-Port bank return, pb0                  1.97 ohm    0.81 ohm    2.72 ohm    1.25 ohm
-Port bank return, pb1                  2.05 ohm    0.86 ohm    3.78 ohm    1.40 ohm
-Drain bank return, db0                 1.59 ohm    0.64 ohm    4.61 ohm    3.34 ohm
-Drain bank return, db1                 1.77 ohm    0.70 ohm    3.36 ohm    2.08 ohm
-Drain bank return, db2                 2.15 ohm    0.88 ohm    2.99 ohm    1.54 ohm
-Pre-driver sources to the vss pin      not drawn   not drawn   10.9 ohm    1.08 ohm
-Pre-driver Cin to the M1 gates         not drawn   not drawn   43.0 ohm    21.9 ohm
-Cc top plate to the M1 gates, A        not drawn   not drawn   43.6 ohm    43.6 ohm
-Cg top plate to the M2 gates, A        not drawn   not drawn   37.2 ohm    37.2 ohm
-Cblk bottom plate to the coil pin      0.03 ohm    0.03 ohm    not solved  not solved
-Drain bank top plate to Cblk           0.11 ohm    0.11 ohm    not solved  not solved
-=====================================  ==========  ==========  ==========  ==========
+The gain of bench/core.sp at tt, run by hand with ngspice on each extracted
+netlist of the final drawing, is 24.20 dB on the capacitance-only netlist
+and 21.92 dB on the "rc" netlist, against 24.57 and 20.81 dB for the previous
+drawing with the same bank codes. The sign-off run on the "rc" netlist gives
+22.00 dB at tt, 20.25 dB at ss_hot and 23.62 dB at ff_cold. Most of the drop
+of 0.37 dB on the capacitance-only netlist comes from the gate straps and
+feeds of M1, which add 22 and 30 fF to the M1 gate nets of A and B.
 
-The rework added an m5 sheet from the M1 source plate to the spine with via4
-along the whole row, widened the spine to 14.5 um, ran each M2 drain strip
-over its bus with seven via2 cuts and doubled the drain bus on metal4. The
-pre-driver's source rail is stacked to metal5 every 4 um, and its gate bar
-is strapped on metal3 and fed through a 2 um metal2 line. Each bank row's
-source bus is doubled on metal2 and the bank stacks to metal5 carry six
-via4 cuts.
+The remaining gap of 2.3 dB was split by shorting the resistors of one net
+at a time in the "rc" netlist and rerunning the deck at tt. The vss net
+accounts for 1.7 dB. Tying the M1 sources straight to the vss pin gains
+0.86 dB and tying the pre-driver's sources gains 0.52 dB, most of it the
+contact floor above. The gate nets of the output stage and the pre-driver
+together now account for less than 0.1 dB. The aim of an "rc" gain within
+about 1 dB of the capacitance-only gain is not met, and cannot be met by
+routing alone.
 
-The drawing estimate runs below the extracted figure because it leaves out the
-contacts and strips inside each finger. The extracted figures miss the budget
-of 0.5 ohm for every bank return and of 0.3 ohm for the drain strap. The gate
-feeds of the output stage are still fed at one end through single cuts.
-
-At tt the gain of bench/core.sp is 24.54 dB on the capacitance-only netlist
-and 20.78 dB on the "rc" netlist (the sign-off deck at tt, run by hand with
-ngspice on each extracted netlist of the final drawing). The sign-off run on
-the "rc" netlist gives 20.87 dB at tt, 19.22 dB at ss_hot and 22.38 dB at
-ff_cold. Of the gap, about 1.8 dB is the vss net, 1.3 dB the output stage's
-gate feeds and 0.6 dB the pre-driver's gate. The "rc" netlist holds 32,233
-lines against 1,341 for capacitance only. Its extraction takes 29 s against
-8 s, and one run of bench/core.sp 8.2 s against 1.8 s.
-
-3. Failures met and their fixes
+4. Failures met and their fixes
 -------------------------------
 
 Each DRC or LVS failure met while drawing is listed below with its cause and
@@ -138,3 +189,22 @@ its fix.
 * Core, met5.2 (metal5 spacing): the widened m5 riser of the pb1 section came
   within 1.5 um of the m5 pad of the Rdc via stack. Both are vss, so the gap
   is now filled with metal5.
+* Bank section, via2.1a, via3.1 and via4.1 (cut longer than one cut): the new
+  m1 to m5 stack along the vss trunk overlapped the stack that core.py draws
+  below the trunk, so cuts of the two arrays merged. The trunk stack now
+  starts 3 um above the section's origin and is drawn only in sections of
+  more than one row.
+* Bank section, met4.2 and met4.5b: the m4 pads of those two stacks left a
+  gap under 0.3 um. The trunk is now filled on m2, m3 and m4.
+* Core, capm.2b and capm.11: the m3 feed from the Cc top plate down to the M1
+  gate strap ended 0.6 um from Cc's bottom plate. The feed now runs on m4 and
+  its m3 pad stays on the strap, more than 1.34 um from the MIM.
+* Stage, met3.3c and met3.3d: the M1 gate strap came 0.35 um from the m3 vss
+  strip while joined to the wide m3 feed pad. The strap moved away, and the
+  vss strip was later replaced by via3 on each source strip.
+* Stage, via3.5: via3 on the 0.33 um source strips had 0.065 um of m3 on
+  both sides. Each source strip now has a 0.38 um m3 pad over its three cuts.
+  A pad for each cut first left notches under 0.3 um (m3.2).
+* Core LVS, both M2 gate nets shorted to vss: the m4 laid under the vss spine
+  ran under Cg of segment B, whose top plate is m4 (also a MiM contact error
+  from via4 under the capm). The m4 now stops 0.6 um below that MIM.

@@ -21,22 +21,22 @@ chosen code from either end of its bank.
 =======  =====  =====  =============  =======  ========  ========  =========  =====  ====
 Corner   Edge   Range  dbank / pbank  R (ohm)  Vmin (V)  Vmax (V)  Imax (mA)  Loop   Room
 =======  =====  =====  =============  =======  ========  ========  =========  =====  ====
-tt       2.40G  hi     1 / 1          88       0.84      4.34      43.5       0.049  1
-tt       2.40G  lo     5 / 2          142      1.07      3.92      21.8       0.050  1
-tt       2.48G  hi     1 / 1          93       0.75      4.46      43.6       0.003  1
-tt       2.48G  lo     4 / 2          156      0.94      4.08      22.1       0.037  1
-ss_hot   2.40G  hi     1 / 1          88       0.80      4.17      41.4       0.052  1
-ss_hot   2.40G  lo     4 / 2          149      0.89      3.90      21.7       0.020  1
-ss_hot   2.48G  hi     1 / 1          94       0.73      4.26      41.1       0.002  1
-ss_hot   2.48G  lo     3 / 2          162      0.77      4.06      22.3       0.014  1
-ss_cold  2.40G  hi     1 / 1          88       0.78      4.24      43.4       0.046  1
-ss_cold  2.40G  lo     4 / 2          158      0.84      3.96      22.2       0.007  1
-ss_cold  2.48G  hi     2 / 3          107      0.19      5.29      44.0       0.002  0
-ss_cold  2.48G  lo     3 / 2          169      0.72      4.14      23.1       0.022  0
-ff_cold  2.40G  hi     2 / 1          88       0.95      4.34      42.1       0.040  0
-ff_cold  2.40G  lo     6 / 3          149      1.13      4.11      21.9       0.019  0
-ff_cold  2.48G  hi     1 / 1          93       0.84      4.57      43.9       0.005  0
-ff_cold  2.48G  lo     5 / 3          163      1.00      4.25      22.0       0.052  0
+tt       2.40G  hi     2 / 1          84       0.83      4.36      46.9       0.001  1
+tt       2.40G  lo     6 / 2          135      1.01      3.99      24.4       0.066  1
+tt       2.48G  hi     2 / 1          88       0.76      4.46      46.8       0.052  1
+tt       2.48G  lo     5 / 2          147      0.97      4.04      23.8       0.072  1
+ss_hot   2.40G  hi     2 / 1          84       0.71      4.27      46.7       0.021  1
+ss_hot   2.40G  lo     5 / 2          139      0.89      3.88      23.8       0.088  1
+ss_hot   2.48G  hi     2 / 3          93       0.23      5.36      48.8       0.060  0
+ss_hot   2.48G  lo     4 / 2          152      0.77      4.05      24.6       0.052  0
+ss_cold  2.40G  hi     3 / 3          94       0.23      5.30      50.1       0.031  0
+ss_cold  2.40G  lo     5 / 2          149      0.86      3.92      23.5       0.079  0
+ss_cold  2.48G  hi     2 / 3          87       0.19      5.50      50.5       0.044  0
+ss_cold  2.48G  lo     1 / 0          98       1.31      3.41      23.6       0.069  0
+ff_cold  2.40G  hi     2 / 1          84       0.92      4.48      47.2       0.018  0
+ff_cold  2.40G  lo     7 / 3          142      1.06      4.20      24.8       0.009  0
+ff_cold  2.48G  hi     2 / 1          89       0.85      4.59      47.3       0.025  1
+ff_cold  2.48G  lo     6 / 2          138      1.08      4.17      24.8       0.033  1
 =======  =====  =====  =============  =======  ========  ========  =========  =====  ====
 
 3. Failures

@@ -187,15 +187,19 @@ def capsw(d, ox, oy, side, nfs, ms_l, rb_l):
         for i, x in enumerate(m["strips"]):
             if i % 2 == 0:
                 d.box("m1", x - 0.145, rb + 1.0, x + 0.145, rb + 2.3)
+                strip_via(d, x, rb + 2.4, rb + 11.6, "m2")
+                d.box("m2", x - 0.13, rb + 1.0, x + 0.13, rb + 2.6)
             else:
                 strip_via(d, x, rb + 2.4, rb + 11.6, "m3")
         bx1, by1, bx2, by2 = m["bars"]["T"]
         d.box("m1", 2.9, by1, bx2, by2)
         d.via("m1", "m2", 3.125, (by1 + by2) / 2 - 0.075, 3.275, (by1 + by2) / 2 + 0.075)
         bars.append((by1 + by2) / 2)
-        d.box("m1", 3.6, rb, x_end + 3.3, rb + 1.5)
-        d.box("m2", 4.0, rb, x_end + 3.3, rb + 1.5)
-        d.cut_array("via1", 4.2, rb + 0.2, x_end + 0.6, rb + 1.3, pitch=0.4)
+        # row bus reaches down to 0.4 um above the gate bar of the row below
+        low = rb - 0.8 if r else rb
+        d.box("m1", 3.6, low, x_end + 3.3, rb + 1.5)
+        d.box("m2", 4.0, low, x_end + 3.3, rb + 1.5)
+        d.cut_array("via1", 4.2, low + 0.2, x_end + 0.6, rb + 1.3, pitch=0.4)
         d.tap(3.6, rb + 0.2, 4.0, rb + 11.8, "p")
         row_end = m["diff"][2]
         if x_end - row_end > 3.0:
@@ -205,8 +209,16 @@ def capsw(d, ox, oy, side, nfs, ms_l, rb_l):
 
     # gate trunk, vss trunk and substrate tap
     d.box("m2", 3.0, 0.0, 3.4, bars[-1] + 0.2)
-    d.box("m1", x_end + 0.8, 1.0, x_end + 3.3, top_row - CAPSW_ROW + 1.5)
-    d.via("m1", "m2", x_end + 0.9, 1.1, x_end + 3.2, top_row - CAPSW_ROW + 1.4)
+    # vss trunk stacked from m1 to m5 over its whole height
+    trunk_top = top_row - CAPSW_ROW + 1.5
+    d.box("m1", x_end + 0.8, 1.0, x_end + 3.3, trunk_top)
+    # the stack to m5 below the trunk is drawn by the caller, so the cuts
+    # here start above it
+    if trunk_top > 4.0:
+        d.via("m1", "m4", x_end + 0.9, 3.0, x_end + 3.2, trunk_top - 0.1)
+        d.via("m4", "m5", x_end + 1.25, 3.0, x_end + 2.85, trunk_top - 0.1)
+        for metal in ("m2", "m3", "m4"):
+            d.box(metal, x_end + 0.8, 1.0, x_end + 3.3, trunk_top)
     d.tap(x_end + 1.3, 1.2, x_end + 2.8, top_row - CAPSW_ROW + 1.3, "p")
     d.box("hvi", 2.5, 0.3, x_end + 3.8, top_row - 0.3)
 
@@ -272,23 +284,21 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
     m1 = d.mos(0.0, 0.0, "n", w1, l1, "".join(sides))
     length = m1["diff"][2]
 
-    # M1 strips: sources to the m3 vss strip, drains to the cascode plates
-    xa_bottom, xa_top = w1 + 2.8, w1 + 11.95
-    xb_top, xb_bottom = -2.8, -11.95
+    # M1 strips: sources up to the m4 plate, drains up to the cascode bars
+    bar_a, bar_b = (w1 + 2.4, w1 + 3.7), (-3.75, -2.45)
     for x, net in zip(m1["strips"], nets):
         if net == "S":
             strip_via(d, x, 0.3, w1 - 0.3, "m3")
+            for k in range(3):
+                y = w1 / 2 - 0.7 + k * 0.5
+                d.box("via3", x - 0.1, y, x + 0.1, y + 0.2)
+            d.box("m3", x - 0.19, 0.21, x + 0.19, w1 - 0.21)
         elif net == "dA":
             strip_via(d, x, 0.3, w1 - 0.3, "m2")
-            d.box("m2", x - 0.13, 0.3, x + 0.13, xa_bottom + 0.8)
-            d.box("m2", x - 0.14, xa_bottom + 0.3, x + 0.14, xa_bottom + 0.8)
-            d.box("via2", x - 0.1, xa_bottom + 0.45, x + 0.1, xa_bottom + 0.65)
+            d.box("m2", x - 0.13, 0.3, x + 0.13, bar_a[1])
         else:
             strip_via(d, x, 0.3, w1 - 0.3, "m2")
-            d.box("m2", x - 0.13, xb_top - 0.8, x + 0.13, w1 - 0.3)
-            d.box("m2", x - 0.14, xb_top - 0.8, x + 0.14, xb_top - 0.3)
-            d.box("via2", x - 0.1, xb_top - 0.65, x + 0.1, xb_top - 0.45)
-    d.box("m3", 0.0, 0.2, length + 2.5, w1 - 0.2)
+            d.box("m2", x - 0.13, bar_b[0], x + 0.13, w1 - 0.3)
 
     # substrate taps along M1, joined to vss at the right end
     for y1, y2 in ((w1 + 1.5, w1 + 2.1), (-2.1, -1.5)):
@@ -297,7 +307,7 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
         d.via("m1", "m4", length + 1.6, y1 + 0.1, length + 2.2, y2 - 0.1)
 
     # M2 rows
-    rows = {}
+    rows, buses = {}, {}
     for seg, (nf2, w2, l2) in (("A", m2_a), ("B", m2_b)):
         nf2 = int(nf2)
         x0 = snap((length - (nf2 * (0.33 + l2) + 0.33)) / 2)
@@ -311,35 +321,48 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
             bus = (y0 - 5.5, y0 - 2.0)
         for i, x in enumerate(m2["strips"]):
             if i % 2:
-                strip_via(d, x, y0 + 0.3, y0 + w2 - 0.3, "m3")
+                # sources stay on m1 and reach the cascode bar below the row
+                if seg == "A":
+                    d.box("m1", x - 0.145, bar_a[0], x + 0.145, y0 + 1.0)
+                else:
+                    d.box("m1", x - 0.145, y0 + w2 - 1.0, x + 0.145, bar_b[1])
                 continue
-            strip_via(d, x, y0 + 0.3, y0 + w2 - 0.3, "m2")
             # drain strip runs over the whole bus with a column of via2
             if seg == "A":
-                d.box("m2", x - 0.13, y0 + 0.3, x + 0.13, bus[0] + 0.4)
+                strip_via(d, x, y0 + w2 - 2.3, y0 + w2 - 0.3, "m2")
+                d.box("m2", x - 0.13, y0 + w2 - 2.3, x + 0.13, bus[0] + 0.4)
             else:
-                d.box("m2", x - 0.13, bus[1] - 0.4, x + 0.13, y0 + w2 - 0.3)
+                strip_via(d, x, y0 + 0.3, y0 + 2.3, "m2")
+                d.box("m2", x - 0.13, bus[1] - 0.4, x + 0.13, y0 + 2.3)
             d.box("m2", x - 0.14, bus[0] + 0.3, x + 0.14, bus[1] - 0.3)
             for k in range(int((bus[1] - bus[0] - 1.0) / 0.4) + 1):
                 d.box("via2", x - 0.1, bus[0] + 0.4 + k * 0.4, x + 0.1, bus[0] + 0.6 + k * 0.4)
 
         # drain bus on m3 and m4, to the m5 strap
-        d.box("m3", x0, bus[0], strap_x + 3.0, bus[1])
-        d.box("m4", x0, bus[0], strap_x + 3.0, bus[1])
-        d.cut_array("via3", x0 + 0.3, bus[0] + 0.3, strap_x - 3.0, bus[1] - 0.3, pitch=0.8)
-        d.via("m3", "m4", strap_x - 2.6, bus[0] + 0.3, strap_x + 2.6, bus[1] - 0.3, pitch=0.5)
-        d.via("m4", "m5", strap_x - 2.6, bus[0] + 0.4, strap_x + 2.6, bus[1] - 0.4)
+        d.box("m3", x0, bus[0], strap_x + 5.0, bus[1])
+        d.box("m4", x0, bus[0], strap_x + 5.0, bus[1])
+        d.cut_array("via3", x0 + 0.3, bus[0] + 0.3, strap_x - 5.0, bus[1] - 0.3, pitch=0.8)
+        d.via("m3", "m4", strap_x - 4.6, bus[0] + 0.3, strap_x + 4.6, bus[1] - 0.3, pitch=0.5)
+        d.via("m4", "m5", strap_x - 4.6, bus[0] + 0.4, strap_x + 4.6, bus[1] - 0.4)
         d.box("hvi", -0.5, min(y0, bus[0]) - 1.0 if seg == "B" else y0 - 1.0,
               length + 0.5, y0 + w2 + 1.5 if seg == "A" else y0 + w2 + 1.0)
         rows[seg] = m2
-    d.box("m3", 0.0, xa_bottom, length, xa_top)
-    d.box("m3", 0.0, xb_bottom, length, xb_top)
+        buses[seg] = bus
+
+    # cascode nodes: m1 and m2 bars between M1 and each M2 row
+    for y1, y2 in (bar_a, bar_b):
+        d.box("m1", 0.0, y1, length, y2)
+        d.box("m2", 0.0, y1, length, y2)
+        d.cut_array("via1", 0.1, y1 + 0.1, length - 0.1, y2 - 0.1, pitch=0.4)
 
     # vss plate over M1 and the drain strap
-    d.box("m4", 0.0, -2.6, strap_x + 12.0, w1 + 2.6)
-    d.cut_array("via3", 0.4, 0.4, length + 2.2, w1 - 0.4, pitch=0.8)
+    # the plate keeps to the M1 row, clear of the gate straps, and stops
+    # short of the drain strap on both sides of it
+    d.box("m4", 0.0, 0.2, length + 0.5, w1 - 0.2)
+    d.box("m4", length + 0.5, -2.6, strap_x - 6.5, w1 + 2.6)
+    d.box("m4", strap_x + 6.5, -2.6, strap_x + 12.0, w1 + 2.6)
     ya, yb = w1 + 4.0 + m2_a[1] + 2.0, -4.0 - m2_b[1] - 2.0
-    d.box("m5", strap_x - 3.0, yb - 3.5, strap_x + 3.0, ya + 3.5)
+    d.box("m5", strap_x - 5.0, yb - 3.5, strap_x + 5.0, ya + 3.5)
 
     # gate bars out to the left
     gates = {}
@@ -350,11 +373,31 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
         cy = (by1 + by2) / 2
         d.via("m1", "m2", x - 0.075, cy - 0.075, x + 0.075, cy + 0.075)
         gates[name] = (ox + x, oy + cy)
+
+    # m3 straps over the gate bars, tied down at every fourth source
+    sources = {"1": [x for x, net in zip(m1["strips"], nets) if net == "S"],
+               "A": rows["A"]["strips"][1::4], "B": rows["B"]["strips"][1::4]}
+    straps = {}
+    for name, bar, xs, y1, y2 in (
+            ("g1_A", m1["bars"]["T"], sources["1"][0::4], w1 + 0.3, w1 + 1.0),
+            ("g1_B", m1["bars"]["B"], sources["1"][2::4], -1.0, -0.3),
+            ("g2_A", rows["A"]["bars"]["T"], sources["A"], None, None),
+            ("g2_B", rows["B"]["bars"]["B"], sources["B"], None, None)):
+        bx1, by1, bx2, by2 = bar
+        cy = (by1 + by2) / 2
+        if y1 is None:
+            y1, y2 = cy - 0.3, cy + 0.3
+        d.box("m3", bx1, y1, bx2, y2)
+        for x in xs:
+            if bx1 + 0.2 < x < bx2 - 0.2:
+                d.via("m1", "m3", x - 0.1, cy - 0.1, x + 0.1, cy + 0.1)
+        straps[name] = (ox + bx1, oy + y1, ox + bx2, oy + y2)
     d.at(0, 0)
     return {"gates": gates, "length": length,
             "vss_plate": (ox + length + 3.0, oy - 2.6, ox + strap_x + 12.0, oy + w1 + 2.6),
-            "drain": (ox + strap_x - 3.0, oy + yb - 3.5, ox + strap_x + 3.0, oy + ya + 3.5),
-            "top": oy + ya + 3.5, "bottom": oy + yb - 3.5}
+            "drain": (ox + strap_x - 5.0, oy + yb - 3.5, ox + strap_x + 5.0, oy + ya + 3.5),
+            "top": oy + ya + 3.5, "bottom": oy + yb - 3.5,
+            "bus_b": buses["B"], "bus_x": x0, "straps": straps}
 
 
 # ----------------------------------------------------------------------------

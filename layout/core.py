@@ -90,16 +90,16 @@ def path_resistances(st, strap_x, m1a, m1b, banks, vss_x):
         strips = math.ceil((nf2 + 1) / 2)
         per_strip = strap("m2", w2 / 2 + 2.3, 0.26) + cuts("via2", 7) + cuts("via1", int(w2 / 0.32))
         bus = strap("m3", strap_x - (length + row) / 2, 7.0, row)
-        vias = cuts("via3", 11, 6) + cuts("via4", 3, 2)
-        riser = strap("m5", w2 + 6.0, 6.0)
+        vias = cuts("via3", 19, 6) + cuts("via4", 6, 2)
+        riser = strap("m5", w2 + 6.0, 10.0)
         halves.append(per_strip / strips + bus + vias + riser)
     result["drain: M2 drains to the drain pin"] = parallel(*halves)
 
-    # source: M1 source strips, m3 strip and m4 plate, m5 sheet to the vss label
+    # source: M1 source strips, m4 plate, m5 sheet to the vss label
     n_source = (m1a[0] + m1b[0]) / 2 + 1
-    strips = (cuts("via1", 4) + cuts("via2", 3)) / n_source
-    plate = cuts("via3", int(length / 0.8), 2) + cuts("via4", int((length + 1.0) / 1.6) + 1, 4)
-    sheet = strap("m5", SY + m1a[1] + 2.6 - SPINE[1], strap_x - 5.0) + strap("m5", 15.0, BANK_Y - 1.0 - SPINE[0])
+    strips = (cuts("via1", 4) + cuts("via2", 3) + cuts("via3", 3)) / n_source
+    plate = cuts("via4", int((length + 1.0) / 1.6) + 1)
+    sheet = strap("m5", SY + m1a[1] - SPINE[1], strap_x - 7.0) + strap("m5", 15.0, BANK_Y - 1.0 - SPINE[0])
     result["source: M1 sources to the vss pin"] = strips + plate + sheet
 
     # bank return: switch sources, row buses, trunk, stack, m5 to the vss label
@@ -218,7 +218,8 @@ def main():
             labels.append(("m2", (lx, feeds["b"]["tracks"][net] + 2.0), net))
 
     # coupling and cascode-gate MIMs: A above the stage, B below
-    rfd = {}
+    rfd, bridges = {}, {}
+    w1 = m1a[1]
     for seg, sign in (("a", 1), ("b", -1)):
         cc = SEGMENT[seg]["XCc"]["w"]
         cg = SEGMENT[seg]["XCg"]["w"]
@@ -229,19 +230,40 @@ def main():
         g1 = g["g1_A"] if sign > 0 else g["g1_B"]
         g2 = g["g2_A"] if sign > 0 else g["g2_B"]
 
-        # g1 to the Cc top plate
-        ym = y_cc + cc / 2
-        d.box("m2", g1[0] - 0.16, min(g1[1], ym), g1[0] + 0.16, max(g1[1], ym))
-        d.via("m2", "m4", g1[0] - 0.2, ym - 0.2, g1[0] + 0.2, ym + 0.2)
-        d.box("m4", g1[0] - 0.4, ym - 0.5, SX + 1.0, ym + 0.5)
+        # g1 and g2 reach their feed tracks on m2; the MIMs join the straps
+        yt = feeds[seg]["tracks"]
+        d.box("m2", g1[0] - 0.16, min(g1[1], yt["g1"]), g1[0] + 0.16, max(g1[1], yt["g1"]))
+        d.box("m2", g2[0] - 0.16, min(g2[1], yt["g2"]), g2[0] + 0.16, max(g2[1], yt["g2"]))
 
-        # g2 along the gap between the stage and the MIMs
-        yg = SY + 21.0 if sign > 0 else SY - 21.0
-        d.box("m2", g2[0] - 0.16, min(g2[1], yg), g2[0] + 0.16, max(g2[1], yg))
-        d.via("m2", "m4", g2[0] - 0.2, yg - 0.2, g2[0] + 0.2, yg + 0.2)
-        d.box("m4", g2[0] - 0.4, yg - 0.5, SX + 60.5, yg + 0.5)
-        edge = c2["top"][1] if sign > 0 else c2["top"][3]
-        d.box("m4", SX + 59.5, min(yg, edge + sign * 1.0), SX + 60.5, max(yg, edge + sign * 1.0))
+        # Cc top plate down to the g1 strap on an m4 strip, left of the M2 rows
+        strap1 = st["straps"]["g1_A" if sign > 0 else "g1_B"]
+        inner = strap1[1] if sign > 0 else strap1[3]
+        pad = (inner, inner + sign * 2.8)
+        d.box("m3", SX + 0.5, min(pad), SX + 3.4, max(pad))
+        m4_start = SY + (w1 + 0.4 if sign > 0 else -0.4)
+        m4_end = y_cc + 1.2 if sign > 0 else y_cc + cc - 1.2
+        d.box("m4", SX + 0.5, min(m4_start, m4_end), SX + 3.4, max(m4_start, m4_end))
+        d.cut_array("via3", SX + 0.8, min(m4_start, pad[1]) + 0.1, SX + 3.1,
+                    max(m4_start, pad[1]) - 0.1, pitch=0.4)
+
+        # Cg top plate to the g2 strap on m5 bridges across the drain bus
+        strap2 = st["straps"]["g2_A" if sign > 0 else "g2_B"]
+        ys = (strap2[1] + strap2[3]) / 2
+        yl = SY + 21.6 if sign > 0 else SY - 21.6
+        plate = c2["top"]
+        x_lo = max(strap2[0], plate[0]) + 1.5
+        x_hi = min(strap2[2], plate[2]) - 1.5
+        count = max(2, int((x_hi - x_lo) / 20.0) + 1)
+        bridges[seg] = []
+        for k in range(count):
+            xb = snap(x_lo + k * (x_hi - x_lo) / (count - 1))
+            d.via("m3", "m5", xb - 0.4, ys - 0.4, xb + 0.4, ys + 0.4)
+            d.via("m4", "m5", xb - 0.4, yl - 0.4, xb + 0.4, yl + 0.4)
+            d.box("m5", xb - 0.8, min(ys, yl) - 0.8, xb + 0.8, max(ys, yl) + 0.8)
+            edge = plate[1] + 1.0 if sign > 0 else plate[3] - 1.0
+            d.box("m4", xb - 0.59, yl - sign * 0.59, xb + 0.59, edge)
+            bridges[seg].append(xb)
+        bridges[seg + "_y"] = (min(ys, yl) - 0.8, max(ys, yl) + 0.8)
 
         # Cg bottom plate to vss through the stage's vss plate
         yv = y_cg + cg / 2
@@ -275,7 +297,7 @@ def main():
         to_consumer(en_b, pins["en_pa_b"][0], pins["en_pa_b"][1] + 0.5)
         vx1, vy1, vx2, vy2 = pins["vss"]
         d.via("m2", "m5", vx1 + 0.4, vy1 - 1.6, vx2 + 1.2, vy1 + 1.4)
-        d.box("m5", vx1, SPINE[0], vx2 + 1.6, vy1 + 1.8)
+        d.box("m5", vx1, SPINE[0], vx2 + 1.6, max(vy1 + 1.8, vy2))
         x += pins["width"] + 3.0
         if name == "Xdb2":
             x += 4.0
@@ -344,17 +366,34 @@ def main():
     d.box("m5", 0.0, SPINE[0], right, SPINE[1])
     d.box("m5", 0.0, SPINE[1], right, BANK_Y - 1.0)
 
+    # m4 under the spine, open at the vdd riser and clear of Cg of segment B
+    riser = pre["vdd_rail"][0]
+    for x1, x2 in ((0.0, riser - 2.5), (riser + 2.5, right)):
+        d.box("m4", x1, SPINE[0], x2, BANK_Y - 3.4)
+        d.cut_array("via4", x1 + 0.4, SPINE[0] + 0.4, x2 - 0.4, BANK_Y - 3.8, pitch=1.6)
+
     # M1 source plate to the spine on an m5 sheet over segment B
-    w1 = m1a[1]
-    d.cut_array("via4", SX + 0.4, SY - 2.2, SX + st["length"] + 2.2, SY + w1 + 2.2, pitch=1.6)
-    d.box("m5", SX, SPINE[0], SX + strap_x - 5.0, SY + w1 + 2.6)
+    d.cut_array("via4", SX + 0.4, SY + 0.19, SX + st["length"] + 2.2, SY + w1 - 0.19, pitch=1.6)
+    # the sheet has a slot over segment B's drain bus, crossed by three
+    # ribs, and a hole around each g2 bridge
+    sheet = db.Region(db.DBox(SX, SPINE[0], SX + strap_x - 7.0, SY + w1).to_itype(layout.dbu))
+    bus = (SY + st["bus_b"][0] - 1.5, SY + st["bus_b"][1] + 1.5)
+    cuts = [(SX + st["bus_x"] - 2.0, bus[0], SX + strap_x, bus[1])]
+    for xb in bridges["b"]:
+        cuts.append((xb - 2.4, bridges["b_y"][0] - 1.6, xb + 2.4, bridges["b_y"][1] + 1.6))
+    for box in cuts:
+        sheet -= db.Region(db.DBox(*box).to_itype(layout.dbu))
+    for xr in (SX + st["bus_x"] + 6.0, (bridges["b"][0] + bridges["b"][-1]) / 2, SX + strap_x - 20.0):
+        sheet += db.Region(db.DBox(xr - 3.0, bus[0] - 0.1, xr + 3.0, bus[1] + 0.1).to_itype(layout.dbu))
+    top.shapes(d.index["m5"]).insert(sheet.merged())
     d.via("m1", "m5", row_end - 3.0, 0.1, row_end - 0.4, 0.9)
     d.box("m1", 0.0, 0.0, row_end, 1.0)
     d.box("m5", row_end - 3.0, 0.0, row_end, SPINE[1])
     vp = st["vss_plate"]
     d.via("m4", "m5", vp[2] - 4.0, vp[1] + 0.3, vp[2] - 0.5, vp[3] - 0.3)
     d.box("m5", vp[2] - 4.0, SPINE[0], vp[2] - 0.5, vp[3])
-    labels.append(("m5", (vp[2] - 2.25, (SPINE[0] + SPINE[1]) / 2), "vss"))
+    vss_x = SX + (strap_x - 7.0) / 2
+    labels.append(("m5", (vss_x, (SPINE[0] + SPINE[1]) / 2), "vss"))
     vx, vy = pre["vdd_rail"]
     d.box("m4", vx - 1.0, rail_dd, vx + 1.0, vy + 1.4)
     d.cut_array("via3", vx - 0.9, rail_dd + 0.2, vx + 0.9, rail_dd + 0.8, pitch=0.5)
@@ -367,13 +406,14 @@ def main():
         d.box(metal, lx - 0.15, ly - 0.15, lx + 0.15, ly + 0.15)
         d.label(metal, lx, ly, text)
 
-    path_resistances(st, strap_x, m1a, m1b, banks, vp[2] - 2.25)
+    path_resistances(st, strap_x, m1a, m1b, banks, vss_x)
 
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUT))
+    out = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else OUT
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
     bbox = top.dbbox()
     print(f"dievra_core: {bbox.width():.1f} x {bbox.height():.1f} um, "
-          f"{bbox.width() * bbox.height() / 1e6:.4f} mm2, written to {OUT.relative_to(ROOT)}")
+          f"{bbox.width() * bbox.height() / 1e6:.4f} mm2, written to {out}")
 
 
 if __name__ == "__main__":

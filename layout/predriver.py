@@ -86,7 +86,7 @@ def predriver(d, ox, oy, size):
     gy = (by1 + by2) / 2
     d.box("m1", -5.6, by1, bx2 + 0.8, by2)
     d.via("m1", "m2", -5.4, gy - 0.075, -3.4, gy + 0.075)
-    d.box("m3", 0.0, gy - 0.5, bx2, gy + 0.5)
+    d.box("m3", -5.5, gy - 0.5, bx2, gy + 0.5)
     for x in m1["strips"][0::2]:
         d.via("m1", "m3", x - 0.075, gy - 0.075, x + 0.075, gy + 0.075)
     d.via("m1", "m2", bx2 + 0.5, gy - 0.075, bx2 + 0.65, gy + 0.075)
@@ -100,9 +100,11 @@ def predriver(d, ox, oy, size):
 
     # Cin: rf_in on top, g below
     cin = d.mim(0.0, 40.0, size["XCin"]["w"], size["XCin"]["l"])
+    # riser from the bar to the Cin bottom plate on m2 and m3
     d.box("m2", -5.4, gy - 0.16, -3.4, 45.5)
-    d.via("m2", "m3", -5.3, 44.7, -3.5, 45.3)
-    d.box("m3", -5.6, 44.5, 0.0, 45.5)
+    d.box("m3", -5.5, gy - 0.5, -2.6, 46.0)
+    d.cut_array("via2", -5.3, gy - 0.05, -3.5, 45.3, pitch=0.4)
+    d.box("m3", -5.5, 41.0, 0.0, 46.0)
 
     # enable inverter, right of Rf, in its own vdd well
     c = 57.0

@@ -4,10 +4,12 @@
 # ============================================================================
 
 import argparse
+import os
 import datetime
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,7 +35,9 @@ def knee_volts():
 
 
 def run_bench(config, corner, edge):
-    command = ["signoff", "sim", config, "loadline", "--corner", corner, "--at", f"freq={edge}"]
+    out = ROOT / "build" / "records" / f"loadline.{corner}.{edge}"
+    command = ["signoff", "sim", config, "loadline", "--corner", corner, "--at", f"freq={edge}",
+               "--out", str(out), "-j", "1"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = run.stdout + run.stderr
 
@@ -122,6 +126,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--edges", nargs="+", default=list(EDGES))
     parser.add_argument("--record", default="doc/loadline.rst")
+    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     arguments = parser.parse_args(argv)
 
     started = datetime.datetime.now(datetime.timezone.utc)
@@ -133,14 +138,14 @@ def main(argv=None):
     if arguments.edges != list(EDGES):
         command += " --edges " + " ".join(arguments.edges)
 
-    # One corner at a time, since each bench runs both ranges at once
-    results = {}
-    for corner in arguments.corners:
-        for edge in arguments.edges:
-            figures, failure = run_bench(arguments.config, corner, edge)
-            results[(corner, edge)] = (figures, failure)
-            print(f"{corner} {edge}: {failure or ', '.join(f'{k}={v:g}' for k, v in figures.items())}",
-                  flush=True)
+    # Each corner and edge is its own sign-off call in its own folder
+    pairs = [(corner, edge) for corner in arguments.corners for edge in arguments.edges]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        outcomes = list(pool.map(lambda pair: run_bench(arguments.config, *pair), pairs))
+    results = dict(zip(pairs, outcomes))
+    for (corner, edge), (figures, failure) in results.items():
+        print(f"{corner} {edge}: {failure or ', '.join(f'{k}={v:g}' for k, v in figures.items())}",
+              flush=True)
 
     write_record(ROOT / arguments.record, command, started, results)
     return 1 if any(failure for _, failure in results.values()) else 0
