@@ -230,10 +230,15 @@ that lists the same cells, unless a note says otherwise.
 3.10 Drain wiring pulled the codes to the bottom of the bank
    On the first extracted core the drain net carried about 0.4 pF more than
    the schematic, 250 fF of it as coupling to the two cascode nodes, whose
-   plates lay under the drain buses. The best low-range drain code at tt,
-   2.48 GHz moved from 3 to 0 and P1dB there fell to 3.7 dBm at the
+   metal3 plates lay under the drain buses. The best low-range drain code at
+   tt, 2.48 GHz moved from 3 to 0 and P1dB there fell to 3.7 dBm at the
    schematic's code (scratch decks from the sign-off run folders, extracted
-   core). The drain buses were moved off the cascode-node plates.
+   core). The cascode nodes are now metal1 and metal2 bars between the rows,
+   which cut the drain's wiring capacitance from 402 to 268 fF; the 123 fF
+   that remains to the cascode nodes is the M2 fingers' own strips. The best
+   codes still lie at drain code 0 in both ranges on the extracted core. A
+   15 nH choke, tried to take up the excess, lost more in its shunt loss than
+   the retuning gained (3.34 against 3.61 dBm at ss_hot, 2.48 GHz).
 
 3.11 Idle window not resolved by a pulse breakpoint train
    A pulse train of zero amplitude and no pulse width was meant to hold the
@@ -244,3 +249,78 @@ that lists the same cells, unless a note says otherwise.
    the step under 15 ps. The idle window is now 30 ns, about 50 ns after
    ready, and the deck prints the largest step in it and fails the figure if
    that step exceeds 21 ps.
+
+3.12 Low range short at ss_hot on the extracted core
+   The low-range row is met on the schematic (4.08 dBm at ss_hot, 2.48 GHz,
+   first stepped sweep after notes 3.1 and 3.6) and missed on the extracted
+   core (3.61 dBm, sign-off run of the models configuration). Three attempts
+   are recorded: the reference-fed pre-driver (2.0 to 2.6 dBm on the
+   schematic), the wider M2 with codes by worst case (4.1 dBm on the
+   schematic), and the drain wiring of note 3.10 with the codes set on the
+   extracted core (3.6 dBm). The network explains most of the shortfall. An
+   AC run of the output network alone (Q 10 coils, both banks, tt) gives
+   90 ohm at 1.0 dB of loss with the port bank off, and 158 to 174 ohm at
+   3.4 to 3.7 dB of loss at the low range's port code, because the low range's
+   2.6 pF port section makes the 5 nH coil carry about 2.5 times the load
+   current. A calculation of the same pi network with Q 10 coils (no
+   simulation) gives about 118 ohm at 0.8 dB of loss with the port bank near
+   zero, estimated at 1 to 2 dB more low-range power, but that resistance lies
+   below the low range's Cripps line, and the specification sets each range's
+   resistance on its line. The choice stays with the specification.
+
+4. Layout
+---------
+
+Each DRC, LVS or extraction failure met while drawing the core is listed
+below with its cause and its fix. The drawing itself, its straps and its
+path resistances are described in doc/layout_notes.rst.
+
+Each DRC or LVS failure met while drawing is listed below with its cause and
+its fix.
+
+* Shifter, difftap and nsdm/psdm overlap: the 20 um output pfet (two 10 um
+  fingers) reached the vdd_pa well tap. The rails are now placed above the
+  tallest pfet finger that ip/ asks for.
+* Bank section, LU.2 (n-diffusion more than 15 um from a p-tap): the switch
+  rows of the large sections had a tap at the right end only. Each row now has
+  a tap at both ends, and rows hold at most 34 fingers.
+* Core LVS, two bank sections' bottom plates shorted to vss: where the MIM is
+  wider than the switch rows (db0, pb1), the metal3 bottom plate covered the
+  metal3 pad of the vss via stack. The vss trunk now sits right of the MIM.
+* Core LVS, rfd open: the pre-driver's metal4 riser stopped 0.1 um short of
+  the top-level riser (also a met4.2 spacing error). The risers now overlap.
+* Core LVS, g1 open in the gate feed: the metal3 track started at Rg instead
+  of at Pd1's drain. Tracks now start at the first device that they join.
+* Gate feed, met3.6 (minimum area): an unconnected via pad on the second vbn
+  strip, the same track fault.
+* Pre-driver, LU.3 (p-diffusion more than 15 um from an n-tap): the 39 um
+  header row had a well tap at its left end only. An n-tap strip with local
+  interconnect now runs between the header and the load rows.
+* Pre-driver, li.3: the local interconnect bridge to that tap strip left a
+  0.06 um notch. The bridge now has the strip's height.
+* Pre-driver, via3.4 (metal3 enclosure): the via3 row of the Rf to out strip
+  began left of the strip. The strip now starts 0.4 um further left.
+* DC path resistor, met3.6: its one-cut via stack left a metal3 pad of
+  0.11 um2. The stack now has three cuts.
+* Core, met5.2 (metal5 spacing): the widened m5 riser of the pb1 section came
+  within 1.5 um of the m5 pad of the Rdc via stack. Both are vss, so the gap
+  is now filled with metal5.
+* Bank section, via2.1a, via3.1 and via4.1 (cut longer than one cut): the new
+  m1 to m5 stack along the vss trunk overlapped the stack that core.py draws
+  below the trunk, so cuts of the two arrays merged. The trunk stack now
+  starts 3 um above the section's origin and is drawn only in sections of
+  more than one row.
+* Bank section, met4.2 and met4.5b: the m4 pads of those two stacks left a
+  gap under 0.3 um. The trunk is now filled on m2, m3 and m4.
+* Core, capm.2b and capm.11: the m3 feed from the Cc top plate down to the M1
+  gate strap ended 0.6 um from Cc's bottom plate. The feed now runs on m4 and
+  its m3 pad stays on the strap, more than 1.34 um from the MIM.
+* Stage, met3.3c and met3.3d: the M1 gate strap came 0.35 um from the m3 vss
+  strip while joined to the wide m3 feed pad. The strap moved away, and the
+  vss strip was later replaced by via3 on each source strip.
+* Stage, via3.5: via3 on the 0.33 um source strips had 0.065 um of m3 on
+  both sides. Each source strip now has a 0.38 um m3 pad over its three cuts.
+  A pad for each cut first left notches under 0.3 um (m3.2).
+* Core LVS, both M2 gate nets shorted to vss: the m4 laid under the vss spine
+  ran under Cg of segment B, whose top plate is m4 (also a MiM contact error
+  from via4 under the capm). The m4 now stops 0.6 um below that MIM.

@@ -242,9 +242,12 @@ findings are below.
        near 0.8 V, so at L 0.15 um the mirror ratio moves with the corner
        (estimated 6.5 mA at ss, -40 C, 1.71 V and 8.6 mA at ff, 85 C).
      - serious
-     - Ml is sized for the ratio seen at tt (42 fingers against Md's one,
-       7.6 mA). The spread is what remains; the drive split at ss_hot shows
-       how much P1dB it costs.
+     - Ml is sized for the ratio seen at tt (42 fingers against Md's one).
+       The predriver bench of the sign-off run gives 6.4 mA at ss_cold,
+       7.3 mA at tt and 7.6 mA at ff_cold, a 1.19 to 1 spread against 1.93
+       to 1 in the first cut. The rest of the spread stays, and the drive
+       split at ss_hot shows what the drive costs (item drive_compression in
+       signoff/pending).
      - predriver bench (idd_ma at every corner); doc/drive_split.rst;
        doc/crossings.rst (ff at 85 C with both supplies low)
    * - V2

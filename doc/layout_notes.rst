@@ -159,52 +159,5 @@ routing alone.
 4. Failures met and their fixes
 -------------------------------
 
-Each DRC or LVS failure met while drawing is listed below with its cause and
-its fix.
-
-* Shifter, difftap and nsdm/psdm overlap: the 20 um output pfet (two 10 um
-  fingers) reached the vdd_pa well tap. The rails are now placed above the
-  tallest pfet finger that ip/ asks for.
-* Bank section, LU.2 (n-diffusion more than 15 um from a p-tap): the switch
-  rows of the large sections had a tap at the right end only. Each row now has
-  a tap at both ends, and rows hold at most 34 fingers.
-* Core LVS, two bank sections' bottom plates shorted to vss: where the MIM is
-  wider than the switch rows (db0, pb1), the metal3 bottom plate covered the
-  metal3 pad of the vss via stack. The vss trunk now sits right of the MIM.
-* Core LVS, rfd open: the pre-driver's metal4 riser stopped 0.1 um short of
-  the top-level riser (also a met4.2 spacing error). The risers now overlap.
-* Core LVS, g1 open in the gate feed: the metal3 track started at Rg instead
-  of at Pd1's drain. Tracks now start at the first device that they join.
-* Gate feed, met3.6 (minimum area): an unconnected via pad on the second vbn
-  strip, the same track fault.
-* Pre-driver, LU.3 (p-diffusion more than 15 um from an n-tap): the 39 um
-  header row had a well tap at its left end only. An n-tap strip with local
-  interconnect now runs between the header and the load rows.
-* Pre-driver, li.3: the local interconnect bridge to that tap strip left a
-  0.06 um notch. The bridge now has the strip's height.
-* Pre-driver, via3.4 (metal3 enclosure): the via3 row of the Rf to out strip
-  began left of the strip. The strip now starts 0.4 um further left.
-* DC path resistor, met3.6: its one-cut via stack left a metal3 pad of
-  0.11 um2. The stack now has three cuts.
-* Core, met5.2 (metal5 spacing): the widened m5 riser of the pb1 section came
-  within 1.5 um of the m5 pad of the Rdc via stack. Both are vss, so the gap
-  is now filled with metal5.
-* Bank section, via2.1a, via3.1 and via4.1 (cut longer than one cut): the new
-  m1 to m5 stack along the vss trunk overlapped the stack that core.py draws
-  below the trunk, so cuts of the two arrays merged. The trunk stack now
-  starts 3 um above the section's origin and is drawn only in sections of
-  more than one row.
-* Bank section, met4.2 and met4.5b: the m4 pads of those two stacks left a
-  gap under 0.3 um. The trunk is now filled on m2, m3 and m4.
-* Core, capm.2b and capm.11: the m3 feed from the Cc top plate down to the M1
-  gate strap ended 0.6 um from Cc's bottom plate. The feed now runs on m4 and
-  its m3 pad stays on the strap, more than 1.34 um from the MIM.
-* Stage, met3.3c and met3.3d: the M1 gate strap came 0.35 um from the m3 vss
-  strip while joined to the wide m3 feed pad. The strap moved away, and the
-  vss strip was later replaced by via3 on each source strip.
-* Stage, via3.5: via3 on the 0.33 um source strips had 0.065 um of m3 on
-  both sides. Each source strip now has a 0.38 um m3 pad over its three cuts.
-  A pad for each cut first left notches under 0.3 um (m3.2).
-* Core LVS, both M2 gate nets shorted to vss: the m4 laid under the vss spine
-  ran under Cg of segment B, whose top plate is m4 (also a MiM contact error
-  from via4 under the capm). The m4 now stops 0.6 um below that MIM.
+The failures met while drawing are kept with the other design notes, in
+doc/design_notes.rst, section 4.

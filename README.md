@@ -14,7 +14,7 @@ synthesizable SystemVerilog.
 ```
                  vdd 1.8 V
                      |
-                 [predriver]
+                 [predriver] <-- ipd, 2 x iref, from [bias]
  rf_in --||--+-- CS, Rf, load --+--||--[segment A]--+
          Cin                    +--||--[segment B]--+-- drain ---- dtune --+------------+-----------+
                                         ^   ^                             |            |           |
@@ -31,65 +31,74 @@ shifters, both banks and Cblk. The coils and the bias block sit outside it in
 
 ## Results
 
-The table below gives every row of `signoff run signoff/dievra.toml` as run
-on 2026-12-23 on this commit's circuits, with the typical corner and the worst
-corner over tt, ss_hot, ss_cold and ff_cold (and 2.40, 2.44 and 2.48 GHz where
-a row sets the frequency). Every figure comes from the schematic, since the
-core is not drawn yet. The run ends SIGNOFF OPEN: the missed rows and the parts
-not built yet stand in `signoff/pending`. The ten sequencer rows (seq_*), its
-waits and codes on transistors, are met at every corner and are left out of
-the table.
+The table below gives every row of `signoff run` on `signoff/dievra.toml`
+and `signoff/core.toml`, with the typical corner and the worst corner over
+tt, ss_hot, ss_cold and ff_cold (and 2.40, 2.44 and 2.48 GHz where a row sets
+the frequency; tt is the worst over the band). The extracted columns come from
+the sign-off run of the models configuration on this commit, in which every
+bench that instantiates the core runs its drawn layout extracted with
+capacitance only (the bias block and coils stay schematics, which is why
+signoff labels its rows "on the schematic"). `core_gain_hi` runs the core
+extracted with wire resistance. The schematic columns come from one run of
+the P1dB benches on the schematic core at the codes then in use (drain code 3
+in both ranges), with each level restarted from the operating point and
+40 ns of settling, before the layout existed; the other rows were not run on
+the schematic at these sizes. The runs end SIGNOFF OPEN: the missed row and
+the parts not built yet stand in `signoff/pending`. The sixteen sequencer rows
+(seq_*), its waits and codes on transistors, are met at every corner and are
+left out of the table.
 
-| Row | Limit | Typical (tt) | Worst | Where | Status |
-|---|---|---|---|---|---|
-| p1db_hi | ≥ 8 dBm | 9.648 | 7.626 | ss_hot freq=2.48G | missed |
-| p1db_lo | ≥ 4 dBm | 4.353 | 1.302 | ss_hot freq=2.48G | missed |
-| current_ratio | ≤ 0.55 | 0.5301 | 0.5301 | ff_cold | met |
-| pae_hi | ≥ 10 % | 14.61 | 10.23 | ss_hot freq=2.48G | met |
-| pdc_quiescent | ≤ 70 mW | 61.07 | 61.07 | tt | met |
-| gain_hi | ≥ 12 dB | 25.56 | 23.86 | ss_hot | met |
-| s11_hi | ≤ -10 dB | -20.06 | -11.19 | ss_hot | met |
-| s11_lo | ≤ -10 dB | -23.62 | -13.07 | ss_hot | met |
-| k_hi | ≥ 1 | 9.813 | 8.656 | ss_cold | met |
-| delta_hi | ≤ 1 | 0.9485 | 0.9573 | ff_cold | met |
-| k_lo | ≥ 1 | 32.89 | 30.26 | ff_cold | met |
-| delta_lo | ≤ 1 | 0.9492 | 0.9585 | ff_cold | met |
-| function_tt | ≥ 12 dB | 25.15 | 25.15 | tt | met |
-| function | ≥ 12 dB | 25.15 | 23.33 | ss_hot | met |
-| startup | ≥ 1 | 1 | 1 | tt | met |
-| stability_idle | ≤ 1 mV | 0.0001133 | 0.0006912 | ss_hot | met |
-| current_ratio_mismatch | ≤ 0.55 | 0.5326 | 0.5326 | tt sample 10 | met |
-| gain_hi_mismatch | ≥ 12 dB | 25.37 | 25.37 | tt sample 4 | met |
-| im3_hi | ≤ -30 dBc | | | | not built |
-| model_p1db | ≤ 0.5 dB | | | | not built |
-| model_gain | ≤ 0.5 dB | | | | not built |
-| logic_bench | ≤ 0 | | | | not built |
-| logic_reset | ≤ 0 | | | | not built |
-| logic_setup | ≥ 0 ns | | | | not built |
-| logic_hold | ≥ 0 ns | | | | not built |
-| logic_route | ≤ 0 | | | | not built |
-| p1db_hi_stretch | ≥ 10 dBm | 9.648 | 9.648 | tt freq=2.48G | missed (stretch) |
-| im3_1mhz_stretch | ≤ -35 dBc | | | | not built |
-| startup_lo | ≥ 1 | 1 | 1 | tt | met |
-| stability_idle_lo | ≤ 1 mV | 1.283e-05 | 0.0001543 | ss_hot | met |
-| function_lo | ≥ 12 dB | 19.15 | 16.17 | ss_hot | met |
-| codes_hi | ≥ 1 | 1 | 1 | tt | met |
-| codes_lo | ≥ 1 | 1 | 1 | tt | met |
-| gain_agree_hi | ≤ 0.5 dB | 1.678e-06 | 4.808e-06 | ss_hot | met |
-| gain_agree_lo | ≤ 0.5 dB | 0.002151 | 0.002151 | tt | met |
-| cascode_node | ≤ 1.8 V | 1.089 | 1.16 | ff_cold freq=2.44G | met |
-| choke_drop | ≤ 50 mV | 30.16 | 30.43 | ss_cold | met |
-| predriver_match | ≤ -10 dB | -19.99 | -12.02 | ss_hot | met |
-| bias_power | ≤ 1 mW | 0.4167 | 0.5823 | ff_cold | met |
-| choke_rdc | ≤ 1.5 ohm | 1.5 | 1.5 | tt | met |
-| loadline_room | ≥ 1 | 1 | 1 | tt | met |
+| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Where | Status |
+|---|---|---|---|---|---|---|---|
+| p1db_hi | ≥ 8 dBm | 10.58 | 9.31 | 9.92 | 8.69 | ss_hot 2.48G | met |
+| p1db_lo | ≥ 4 dBm | 5.46 | 4.08 | 5.52 | 3.61 | ss_hot 2.48G | missed |
+| pae_hi | ≥ 10 % | 15.82 | 12.77 | 13.82 | 11.57 | ss_hot 2.48G | met |
+| current_ratio | ≤ 0.55 | | | 0.5430 | 0.5431 | ff_cold | met |
+| pdc_quiescent | ≤ 70 mW | | | 68.56 | 68.56 | tt | met |
+| gain_hi | ≥ 12 dB | | | 25.20 | 24.21 | ss_hot | met |
+| s11_hi | ≤ -10 dB | | | -16.22 | -11.32 | ss_hot | met |
+| s11_lo | ≤ -10 dB | | | -17.52 | -12.07 | ss_hot | met |
+| k_hi | ≥ 1 | | | 5.82 | 5.01 | ss_cold | met |
+| delta_hi | ≤ 1 | | | 0.9445 | 0.9525 | ff_cold | met |
+| k_lo | ≥ 1 | | | 8.42 | 7.56 | ss_cold | met |
+| delta_lo | ≤ 1 | | | 0.9458 | 0.9541 | ff_cold | met |
+| function_tt | ≥ 12 dB | | | 24.73 | 24.73 | tt | met |
+| function | ≥ 12 dB | | | 24.73 | 23.57 | ss_hot | met |
+| function_lo | ≥ 12 dB | | | 19.85 | 18.45 | ss_hot | met |
+| startup, startup_lo | ≥ 1 | | | 1 | 1 | every corner | met |
+| stability_idle | ≤ 1 mV | | | 1.0e-4 | 6.1e-4 | ss_hot | met |
+| stability_idle_lo | ≤ 1 mV | | | 2.4e-5 | 2.3e-4 | ss_hot | met |
+| gain_agree_hi | ≤ 0.5 dB | | | 3.8e-6 | 6.3e-6 | ss_hot | met |
+| gain_agree_lo | ≤ 0.5 dB | | | 0.0034 | 0.0066 | ff_cold | met |
+| codes_hi, codes_lo | ≥ 1 | | | 1 | 1 | every corner | met |
+| current_ratio_mismatch | ≤ 0.55 | | | | 0.5458 | tt sample 6 | met |
+| gain_hi_mismatch | ≥ 12 dB | | | | 25.03 | tt sample 6 | met |
+| quiescent_current | ≥ 20 mA | | | 21.87 | 20.22 | ss_cold | met |
+| quiescent_current_mismatch | ≥ 20 mA | | | | 20.68 | tt sample 6 | met |
+| p1db_lo_mismatch | ≥ 4 dBm | | | | 5.38 | tt 2.48G sample 6 | met |
+| cascode_node | ≤ 1.8 V | | | 1.14 | 1.22 | ff_cold | met |
+| choke_drop | ≤ 50 mV | | | 32.8 | 34.6 | ff_cold | met |
+| predriver_match | ≤ -10 dB | | | -21.7 | -13.9 | ff_cold | met |
+| bias_power | ≤ 1 mW | | | 0.786 | 0.952 | ff_cold | met |
+| choke_rdc | ≤ 1.5 ohm | | | 1.5 | 1.5 | tt | met |
+| core_gain_hi (core.toml) | ≥ 12 dB | | | 22.00 | 20.25 | ss_hot | met |
+| im3_hi, model_p1db, model_gain | | | | | | | not built |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | not built |
+| p1db_hi_stretch | ≥ 10 dBm | 10.58 | | 9.92 | | tt 2.48G | missed (stretch) |
+| im3_1mhz_stretch | ≤ -35 dBc | | | | | | not built |
 
-The bank codes were set by the loadline search at tt (`bench/loadline.py`):
-drain code 1 and port code 1 in the high range (R = 90 ohm), drain code 4 and
-port code 2 in the low range (R = 150 ohm). These resistances sit below the
-specification's 180 and 360 ohm because the Q 10 coils and the 0.55 current
-bound leave no P1dB margin at those values, as the design review records. The
-search over corners and band edges is recorded in `doc/loadline.rst`.
+The loadline bench (row loadline_room) runs the schematic core; its search
+over corners and band edges is recorded in `doc/loadline.rst`. On the
+extracted core the best codes lie lower, so the sequencer's codes were set by
+the extracted core's worst-case P1dB: drain code 0 and port code 1 in the high
+range, drain code 0 and port code 2 in the low range (design notes 3.6 and
+3.10). The resistances sit below the specification's 180 and 360 ohm because
+the Q 10 coils and the 0.55 current bound leave no P1dB margin at those values,
+as the design review records.
+
+The drawn core is 426.7 by 191.3 um (`doc/img/core_layout.png`, made by
+`make layout-png`). It passes KLayout's and Magic's DRC and the netgen LVS in
+`signoff/core.toml`.
 
 ## Tools
 
@@ -99,25 +108,31 @@ The project needs these tools on the machine:
   `signoff/dievra.toml` and its locked limits. Only a run whose last line is
   SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
   item listed in `signoff/pending`.
-- ngspice 45, Yosys with read_slang, GNU make and Python 3 with NumPy.
+- ngspice 45, Yosys with read_slang, GNU make, Python 3 with NumPy and the
+  klayout module, KLayout, Magic and netgen.
 - The SKY130 PDK (sky130A) under `PDK_ROOT` (default `/opt/pdk`).
 - pytest, which `.ci/run` installs.
 
 ## Commands
 
-The main job builds the sequencer netlist, runs every bench at the typical
-corner with `signoff sim` and prints the results table:
+The main job builds the sequencer netlist and the core's layout, runs every
+bench at the typical corner with `signoff sim` and prints the results table:
 
     make
 
-The tests, as CI runs them on a clean clone (pytest, `signoff run` on
-`signoff/dievra.toml`, then the pending list):
+The tests, as CI runs them on a clean clone (pytest, `signoff run` on every
+configuration in `signoff/`, then the pending list):
 
     .ci/run
 
-The recorded sweeps are `make loadline` (bank-code search over corners and
-band edges, written to `doc/loadline.rst`), `make sweep` (P1dB and PAE over
-corners and band edges, `doc/sweep.rst`) and `make sparams` (S-parameters over
-corners, `doc/sparams.rst`). Only `make loadline` has been run so far, so the
-other two records do not exist yet. The targets `layout`, `pex` and `model`
-are not built yet and stand in `signoff/pending`.
+`make layout` draws the core into build/layout, `make pex` extracts it into
+build/extracted, and `make layout-png` renders the committed picture. The
+recorded runs, each written by its generator and naming its command, are
+`make loadline` (`doc/loadline.rst`, code search over corners and band edges
+on the schematic core), `make sweep` (`doc/sweep.rst`, P1dB and PAE over
+corners and band edges), `make sparams` (`doc/sparams.rst`), `make crossings`
+(`doc/crossings.rst` and `doc/crossings_pout.rst`, the block benches at the
+corner crossings that CI does not run) and `python3 scripts/drive_split.py`
+(`doc/drive_split.rst`, P1dB at ss_hot with the real pre-driver and with a
+stiff copy). The target `model` is not built yet and stands in
+`signoff/pending`.
