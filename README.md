@@ -43,8 +43,12 @@ extracted with wire resistance. The schematic columns come from one run of
 the P1dB benches on the schematic core at the codes then in use (drain code 3
 in both ranges), with each level restarted from the operating point and
 40 ns of settling, before the layout existed; the other rows were not run on
-the schematic at these sizes. The runs end SIGNOFF OPEN: the missed row and
-the parts not built yet stand in `signoff/pending`. The sixteen sequencer rows
+the schematic at these sizes. The extracted figures are those of `.ci/run` on
+a clean clone with this commit's circuits (1845 s on 8 cores). `signoff/core.toml` ends
+SIGNOFF PASS, and `signoff/dievra.toml` ends SIGNOFF OPEN: the missed row and
+the parts not built yet stand in `signoff/pending`. Both planted faults (the
+vbn pull-down on the wrong enable, and segment B's drain via stack left out)
+are caught. The ten sequencer rows
 (seq_*), its waits and codes on transistors, are met at every corner and are
 left out of the table.
 
@@ -81,6 +85,7 @@ left out of the table.
 | predriver_match | ≤ -10 dB | | | -21.7 | -13.9 | ff_cold | met |
 | bias_power | ≤ 1 mW | | | 0.786 | 0.952 | ff_cold | met |
 | choke_rdc | ≤ 1.5 ohm | | | 1.5 | 1.5 | tt | met |
+| loadline_room | ≥ 1 | | | 1 (schematic core) | 1 | tt | met |
 | core_gain_hi (core.toml) | ≥ 12 dB | | | 22.00 | 20.25 | ss_hot | met |
 | im3_hi, model_p1db, model_gain | | | | | | | not built |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | not built |
