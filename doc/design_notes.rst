@@ -207,7 +207,8 @@ that lists the same cells, unless a note says otherwise.
 3.7 P1dB sweep too slow on the extracted core
    The extracted core has every finger as its own device (about 900), and a
    P1dB level that restarts from the operating point with 40 ns of settling
-   took about 55 s. The sweep now runs as one transient that stops at the end
+   took about 55 s (scratch deck from the sign-off run folder of pout_lo, tt,
+   2.44 GHz). The sweep now runs as one transient that stops at the end
    of each level, raises the drive and resumes, at 32 points a period: 60 ns
    of first settling and 20 ns a level. Doubling the dwell to 40 ns moved P1dB
    by 0.013 to 0.037 dB (schematic, tt and ss_hot, 2.44 GHz, both ranges).

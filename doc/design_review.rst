@@ -257,7 +257,8 @@ findings are below.
      - serious
      - The quiescent power row of the specification is judged at the
        nominal typical corner, where it is 68.6 mW. The spread is printed by
-       the dc bench's mismatch run (65.4 to 72.8 mW over 10 samples) and is
+       the dc bench's mismatch run of the sign-off run (65.4 to 72.8 mW over
+       10 samples, extracted core) and is
        not hidden.
      - row pdc_quiescent; dc bench mismatch run in every sign-off
    * - V3

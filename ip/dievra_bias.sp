@@ -54,8 +54,9 @@ XRv ref vbn vss sky130_fd_pr__res_high_po w=0.69 l=1.5
 
 * Cascode stack
 XRc vdd_pa vcas vss sky130_fd_pr__res_high_po w=0.35 l=2.7
-* Rc: about 3 kohm, 130 uA at tt; each segment's enable shares its 4 pF gate cap
-* with vcas, which must recover well inside the 8 cycles before ready
+* Rc: about 4 kohm, 100 uA at tt, so the block stays under 1 mW at ff_cold;
+* each segment's enable shares its 4 pF gate cap with vcas, which must still
+* recover well inside the 8 cycles before ready
 XM2c vcas vcas y vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 * M2c: near the current density of M2, so vcas - Vgs2 follows M2's corner

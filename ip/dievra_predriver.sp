@@ -35,8 +35,8 @@ XCin rf_in g sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * Gain stage
 XM1 out g vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=60
 + ad=69.6 as=69.6 pd=549.6 ps=549.6
-* M1: 240 um gives 59 mS at 5.8 mA; less width loses the gain into the 0.7 pF
-* of both segment gates
+* M1: 240 um for the gain at 7.3 mA; less width loses it into the 0.7 pF of
+* both segment gates
 XRf out g vss sky130_fd_pr__res_high_po w=6 l=2.4
 * Rf: 200 ohm, Rin = Rf / (1 + Av) near 50 ohm
 

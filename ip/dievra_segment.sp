@@ -17,8 +17,9 @@ XM1 x    g1 vss vss sky130_fd_pr__nfet_01v8 W={2*nf1} L=0.15 nf={nf1}
 XM2 drain g2 x vss sky130_fd_pr__nfet_g5v0d10v5 W={8*nf2} L=0.5 nf={nf2}
 + ad={0.29*8*int((nf2+1)/2)} as={0.29*8*int((nf2+2)/2)}
 + pd={2*(8+0.29)*int((nf2+1)/2)} ps={2*(8+0.29)*int((nf2+2)/2)}
-* M2: 5 V device for the 4.4 V drain peak; 1264 um in all, 1.5 times the first
-* 0.48 V at 40 mA, ss_hot, with vcas at 2.1 V
+* M2: 5 V device for the 4.4 V drain peak; 1264 um in all, 1.5 times the
+* first cut, because the narrower M2 pulled the cascode node to 0.3 V at the
+* current peak at ss_hot
 
 * RF coupling into M1
 XCc g1 rfg sky130_fd_pr__cap_mim_m3_1 W={sqrt(14*nf1)} L={sqrt(14*nf1)}

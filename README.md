@@ -40,7 +40,8 @@ bench that instantiates the core runs its drawn layout extracted with
 capacitance only (the bias block and coils stay schematics, which is why
 signoff labels its rows "on the schematic"). `core_gain_hi` runs the core
 extracted with wire resistance. The schematic columns come from one run of
-the P1dB benches on the schematic core at the codes then in use (drain code 3
+the P1dB benches on the schematic core (`signoff sim signoff/dievra.toml
+pout_hi pout_lo --corner tt,ss_hot,ss_cold,ff_cold`) at the codes then in use (drain code 3
 in both ranges), with each level restarted from the operating point and
 40 ns of settling, before the layout existed; the other rows were not run on
 the schematic at these sizes. The extracted figures are those of `.ci/run` on
