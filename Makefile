@@ -4,15 +4,16 @@
 
 CONFIG   := signoff/dievra.toml
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BENCHES  := dc sparams pout_hi pout_lo chain chain_lo coil predriver bias loadline
 CORNERS  := tt ss_hot ss_cold ff_cold
 CROSSINGS := ff_hot_low ff_passive_high ss_passive_low
 CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
-.PHONY: all build test loadline sweep sparams crossings layout pex layout-png model clean
+.PHONY: all build test loadline sweep sparams crossings layout pex layout-png model plots clean
 
 # ----------------------------------------------------------------------------
 # Main job: build, every bench at tt, results
@@ -73,6 +74,12 @@ sparams: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sparams.rst \
 	    --benches sparams --corners $(CORNERS)
 
+model: build
+	python3 scripts/model_records.py --record doc/model.rst
+
+plots: build
+	python3 scripts/plots.py --config $(CONFIG)
+
 crossings: build
 	python3 scripts/record.py --config bench/crossings.toml --record doc/crossings.rst \
 	    --benches coil bias predriver ctrl dc sparams --corners $(CROSSINGS) --figures
@@ -92,14 +99,6 @@ pex: layout
 layout-png: layout
 	klayout -zz -rd gds=build/layout/dievra_core.gds -rd png=doc/img/core_layout.png \
 	    -r layout/png.py
-
-# ----------------------------------------------------------------------------
-# Parts not built yet
-# ----------------------------------------------------------------------------
-
-model:
-	@echo "$@: not built yet, listed in signoff/pending" >&2
-	@exit 1
 
 clean:
 	rm -rf build

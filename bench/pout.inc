@@ -59,7 +59,9 @@ while level < 10
   let pin[count] = level
   let pout[count] = po
   let pdc[count] = ap/(4*period)
-  echo "point $&level dBm in, $&po dBm out, gain $&gain dB"
+  let supply = 1e3*pdc[count]
+  let phase = 180/pi*ph(b1 + j(a1))
+  echo "point $&level dBm in, $&po dBm out, gain $&gain dB, supply $&supply mW, phase $&phase deg"
   if count = 0
     let ref_gain = gain
   end

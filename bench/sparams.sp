@@ -19,6 +19,8 @@ Vp2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 let range = 0
 while range < 2
@@ -63,6 +65,13 @@ while range < 2
   let k = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + delta^2)/(2*mag(S_1_2*S_2_1))
   let k_min = vecmin(k)
   let d_max = vecmax(delta)
+  let s11_db = db(S_1_1)
+  let s21_db = db(S_2_1)
+  if range = 0
+    wrdata sweep_hi.dat s11_db s21_db k delta
+  else
+    wrdata sweep_lo.dat s11_db s21_db k delta
+  end
   if range = 0
     echo "k_hi = $&k_min"
     echo "delta_hi = $&d_max"

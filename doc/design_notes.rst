@@ -161,6 +161,38 @@ that lists the same cells, unless a note says otherwise.
    it failed for not using {vdd} until its reason said that the coil model has
    no supply.
 
+2.9 Model parameter reader refused by Icarus
+   The first model kept each range's parameters in an unpacked struct, which
+   Icarus Verilog 13 does not support, and a case statement on the key string
+   failed at run time with an operand width error. The parameters are arrays
+   indexed by range_hi, and the keys go through an if chain. The model marks
+   each key it reads and stops on a missing one, because a zero gain or time
+   constant would otherwise pass unnoticed.
+
+2.10 Envelope step taken from an unsettled level
+   The first model bench swept up to -7 dBm of input (4.9 dB of compression
+   in the high range) and then held -20 dBm for 80 ns before the step to
+   -12 dBm. Coming down from deep compression, the output at -20 dBm started
+   10% high and was still falling at the step (period amplitudes of a
+   signoff sim run of the model bench at tt). The sweep now stops at -9 dBm, which is as far as
+   the fit reads (4 dB of compression), the hold is 100 ns, and the bench
+   prints the drift over the last 20 ns before the step (0.01 to 0.14% over
+   the four corners in make model). Note that the model's first-order bias
+   state, fitted to the step up, predicts about 3% for that step down from
+   deep compression, so the model is not meant for drive far past P1dB.
+
+2.11 Planted model fault chosen by trial
+   A circuit fault for the model's IM3 row must lower the high range's P1dB
+   by about 4 dB. Four slips in the bias block were run through the model
+   bench at tt on patched copies: the replica's PMOS pair at 1 to 2 (IM3
+   -34.2 dBc, P1dB 8.25 dBm), the vcas stack resistor ten times long (-40.0
+   dBc), the vcas diode M2c drawn as a 1.8 V device (-40.2 dBc) and the
+   pre-driver's sink at half its fingers (-33.5 dBc), against -39.3 dBc
+   unfaulted. The stage holds its P1dB when its quiescent current or its
+   cascode bias falls, because its mean current rises with drive. The
+   pre-driver's sink drawn with one finger of four starves the pre-driver to
+   a quarter of its current and gives -22.2 dBc, and is the planted fault.
+
 3. Corners and the drawn core
 -----------------------------
 

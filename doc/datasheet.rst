@@ -1,0 +1,295 @@
+Dievra datasheet
+================
+
+2.4 GHz class-A transmit driver, SKY130
+
+1. Description
+--------------
+
+Dievra drives a 50 ohm antenna port from a 50 ohm source across 2.40 to
+2.48 GHz. A resistive-feedback pre-driver at 1.8 V feeds a cascode output
+stage at 2.5 V, which is split into two gate-switched segments and fed
+through an off-chip 30 nH choke. A pi network of a 5 nH series coil and two
+switched MIM banks presents a Cripps load to the stage. The static pin
+``range_hi`` selects one of two ranges: the high range runs both segments for
+at least 8 dBm of output P1dB, and the low range runs segment A alone at 0.543
+of the current. A small sequencer latches the range while the driver is off,
+applies the bank codes of that range and enables the bias and the segments in
+order, so the banks never switch with the stage on.
+
+The drawn core (pre-driver, segments, level shifters, both banks and the
+blocking capacitor) measures 426.7 by 191.3 um. The bias block and both coils
+sit outside it.
+
+2. Pins
+-------
+
+The IP top ``dievra`` has the pins below. Logic pins are 1.8 V CMOS levels
+referred to ``vss``.
+
+==========  =========  ========  ===================================================
+Pin         Direction  Domain    Description
+==========  =========  ========  ===================================================
+rf_in       input      RF        50 ohm input, AC coupled inside (5 pF)
+rf_out      output     RF        antenna port, 50 ohm, no DC, 10 kohm to vss inside
+vdd         supply     1.8 V     pre-driver, bias, level shifters, sequencer
+vdd_pa      supply     2.5 V     output stage through the choke, cascode bias, banks
+vss         ground
+iref        input      1.8 V     reference current, 100 uA sunk into a diode to vss
+clk         input      1.8 V     reference clock, 32 MHz
+rst_n       input      1.8 V     asynchronous reset, active low
+tx_en       input      1.8 V     transmit enable, synchronised inside
+range_hi    input      1.8 V     range select, 1 selects the high range
+ready       output     1.8 V     sequence complete, output settled
+==========  =========  ========  ===================================================
+
+3. Operating conditions
+-----------------------
+
+Every figure of section 5 holds over the conditions below unless its row
+names a corner.
+
+=====================  ===================  ==============================================
+Parameter              Range                Note
+=====================  ===================  ==============================================
+vdd_pa                 2.375 to 2.625 V     2.5 V, plus or minus 5%
+vdd                    1.71 to 1.89 V       1.8 V, plus or minus 5%
+Temperature            -40 to 85 C
+Process                ss, tt, ff           resistor and MIM corners with the devices
+Frequency              2.40 to 2.48 GHz
+iref                   100 uA               sets the stage and pre-driver currents
+clk                    32 MHz
+Source and load        50 ohm
+Choke                  30 nH, Q 10          1.5 ohm DC resistance
+Series coil            5 nH, Q 10
+=====================  ===================  ==============================================
+
+The corners simulated are tt (1.8 and 2.5 V, 27 C), ss_hot (ss, 1.71 and
+2.375 V, 85 C, resistors and MIM high), ss_cold (the same at -40 C) and
+ff_cold (ff, 1.89 and 2.625 V, -40 C, resistors and MIM low).
+
+4. Enable sequence
+------------------
+
+A rising ``tx_en`` passes a two-flop synchroniser. The sequencer then applies
+the bank codes of the latched range, raises ``bias_en`` two cycles later,
+turns segment A on after 16 cycles, segment B (high range only) after 4 more
+and raises ``ready`` after 8 more. A falling ``tx_en`` drops ``ready`` first
+and undoes the steps in reverse, 4 cycles apart. ``range_hi`` is latched only
+while the driver is off, so a change of the pin while on takes effect at the
+next enable. The diagram gives the high range in clock cycles at 32 MHz.
+
+::
+
+    clk          |_|‾|_|‾|_|‾|_ ... 31.25 ns period
+    tx_en        __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+    dbank,pbank  ==0==X=== codes of the latched range ============================X==0===
+    bias_en      __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________
+    seg_en[0]    _____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________
+    seg_en[1]    __________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+    ready        _____________________________________________/‾‾‾‾\______________________
+                   |<-4..5->|<---- 16 ------>|<-4->|<--8-->|   |<4>|<4>|<4>|<4>|
+
+The table gives the waits as measured on transistors by the ctrl bench (run
+R4, the synthesized sequencer netlist at every corner).
+
+=================================  ============  =============
+Interval                           Design        Measured
+=================================  ============  =============
+tx_en to bias_en                   4 to 5        4.13 to 4.16
+bias_en to seg_en[0]               16            15.99 to 16.00
+seg_en[0] to seg_en[1]             4             4.00
+last segment to ready              8             8.00 to 8.01
+ready off to seg_en[1] off         4             4.00
+seg_en[1] off to seg_en[0] off     4             4.00
+seg_en[0] off to bias_en off       4             4.00
+=================================  ============  =============
+
+In the low range segment B stays off, and ``ready`` follows segment A by 8
+cycles. The whole way up takes 32 to 33 cycles from ``tx_en`` (1.004 us in run R4).
+
+5. Characteristics
+------------------
+
+5.1 Runs
+~~~~~~~~
+
+Each figure names the run that made it.
+
+====  =======================================================================================
+Run   Command and netlist
+====  =======================================================================================
+R1    ``.ci/run`` on a clean clone of commit e3e38fa (1845 s on 8 cores): ``signoff run`` on
+      ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is extracted with
+      capacitance only, except in ``core.toml`` (with wire resistance); the bias block and
+      the coils are schematics. The circuits and layout are unchanged since that commit.
+R2    ``make model`` of 2026-12-23 16:40 UTC (``doc/model.rst``): the model bench at every
+      corner, fitted to the extracted core's sweep, then the model in Icarus Verilog.
+R3    ``signoff sim signoff/dievra.toml logic`` and ``flow`` of 2026-12-23 16:48 UTC: the
+      RTL benches in Icarus, and the stock OpenROAD flow of the sequencer on sky130hd.
+R4    ``signoff sim signoff/dievra.toml ctrl --corner tt,ss_hot,ss_cold,ff_cold`` of
+      2026-12-23 16:50 UTC: the synthesized sequencer on transistors (kit cells extracted).
+R5    ``make plots`` runs of 2026-12-23 16:30 to 16:55 UTC (``scripts/plots.py``): pout_hi
+      and pout_lo at tt and ss_hot, sparams at tt on the extracted core, loadline at tt on
+      the schematic core.
+====  =======================================================================================
+
+5.2 Table
+~~~~~~~~~
+
+The table lists every row of the sign-off configuration with its limit, the
+figure at the typical corner and the worst over the corners (and over 2.40,
+2.44 and 2.48 GHz where the row sets the frequency). Source names the
+netlist: extracted (the drawn core extracted, with the bias block and coils
+as schematics), schematic (a block bench on its own), model (the
+real-number model fitted to the extracted core at the same corner), RTL or
+routed.
+
+===========================  ===========  ===========  ===========  =============  ==========  ===
+Row                          Limit        Typical      Worst        Where          Source      Run
+===========================  ===========  ===========  ===========  =============  ==========  ===
+p1db_hi                      >= 8 dBm     9.92         8.69         ss_hot 2.48G   extracted   R1
+p1db_lo                      >= 4 dBm     5.52         3.61         ss_hot 2.48G   extracted   R1
+pae_hi                       >= 10 %      13.82        11.57        ss_hot 2.48G   extracted   R1
+current_ratio                <= 0.55      0.5430       0.5431       ff_cold        extracted   R1
+pdc_quiescent                <= 70 mW     68.56                     tt only        extracted   R1
+gain_hi                      >= 12 dB     25.20        24.21        ss_hot         extracted   R1
+s11_hi                       <= -10 dB    -16.22       -11.32       ss_hot         extracted   R1
+s11_lo                       <= -10 dB    -17.52       -12.07       ss_hot         extracted   R1
+k_hi                         >= 1         5.82         5.01         ss_cold        extracted   R1
+delta_hi                     <= 1         0.9445       0.9525       ff_cold        extracted   R1
+k_lo                         >= 1         8.42         7.56         ss_cold        extracted   R1
+delta_lo                     <= 1         0.9458       0.9541       ff_cold        extracted   R1
+function_tt                  >= 12 dB     24.73                     tt only        extracted   R1
+function                     >= 12 dB     24.73        23.57        ss_hot         extracted   R1
+function_lo                  >= 12 dB     19.85        18.45        ss_hot         extracted   R1
+startup, startup_lo          >= 1         1            1            every corner   extracted   R1
+stability_idle               <= 1 mV      1.0e-4       6.1e-4       ss_hot         extracted   R1
+stability_idle_lo            <= 1 mV      2.4e-5       2.3e-4       ss_hot         extracted   R1
+gain_agree_hi                <= 0.5 dB    3.8e-6       6.3e-6       ss_hot         extracted   R1
+gain_agree_lo                <= 0.5 dB    0.0034       0.0066       ff_cold        extracted   R1
+codes_hi, codes_lo           >= 1         1            1            every corner   extracted   R1
+current_ratio_mismatch       <= 0.55                   0.5458       tt sample 6    extracted   R1
+gain_hi_mismatch             >= 12 dB                  25.03        tt sample 6    extracted   R1
+quiescent_current            >= 20 mA     21.87        20.22        ss_cold        extracted   R1
+quiescent_current_mismatch   >= 20 mA                  20.68        tt sample 6    extracted   R1
+p1db_lo_mismatch             >= 4 dBm                  5.38         tt, sample 6   extracted   R1
+cascode_node                 <= 1.8 V     1.14         1.22         ff_cold        extracted   R1
+choke_drop                   <= 50 mV     32.8         34.6         ff_cold        extracted   R1
+predriver_match              <= -10 dB    -21.7        -13.9        ff_cold        schematic   R1
+bias_power                   <= 1 mW      0.786        0.952        ff_cold        schematic   R1
+choke_rdc                    <= 1.5 ohm   1.5          1.5          every corner   schematic   R1
+loadline_room                >= 1         1                         tt only        schematic   R1
+core_gain_hi (core.toml)     >= 12 dB     22.00        20.25        ss_hot         extr. + R   R1
+seq_bias_wait                16 +- 0.5    15.997       15.994       ss_cold        schematic   R4
+seq_segment_wait             4 +- 0.5     4.0009       4.0024       ss_cold        schematic   R4
+seq_ready_wait               8 +- 0.5     8.0029       8.0035       ss_hot         schematic   R4
+seq_ready_wait_lo            8 +- 0.5                  8.0054       ss_cold        schematic   R4
+seq_codes_hi, seq_port_hi    >= 1         1            1            every corner   schematic   R4
+seq_codes_lo, seq_port_lo    >= 1         1            1            every corner   schematic   R4
+seq_range_lo, seq_reset      >= 1         1            1            every corner   schematic   R4
+im3_hi                       <= -30 dBc   -39.26       -36.35       ss_hot         model       R2
+model_p1db                   <= 0.5 dB    0.142        0.142        tt             model       R2
+model_gain                   <= 0.5 dB    7.0e-5       1.4e-4       ss_cold        model       R2
+model_p1db_lo                <= 0.5 dB    0.108        0.119        ff_cold        model       R2
+model_gain_lo                <= 0.5 dB    5.1e-5       8.1e-5       ss_cold        model       R2
+logic_bench                  0 failures   0                         no corners     RTL         R3
+logic_reset                  0 unknowns   0                         no corners     RTL         R3
+logic_setup                  >= 0 ns      19.05                     slow and fast  routed      R3
+logic_hold                   >= 0 ns      0.158                     slow and fast  routed      R3
+logic_route                  0            0                         routed once    routed      R3
+p1db_hi_stretch              >= 10 dBm    9.92                      tt 2.48G       extracted   R1
+im3_1mhz_stretch             <= -35 dBc   -39.61       -36.62       ss_hot         model       R2
+===========================  ===========  ===========  ===========  =============  ==========  ===
+
+The typical column of a row that sets the frequency is the worst of the three
+frequencies at tt. p1db_lo misses its limit at ss_hot by 0.39 dB (at 2.44 GHz
+it is 4.05 dBm and at 2.40 GHz 4.45 dBm). The shortfall lies in the Q 10
+series coil and the low range's port section, whose network loses 3.2 to 3.7
+dB, and the row stays open with its best figure. The stretch row
+p1db_hi_stretch misses by 0.08 dB at 2.48 GHz (10.14 dBm at 2.44 GHz), and
+im3_1mhz_stretch is met at every corner. The model rows compare the model
+with the transistor sweep of the same corner at 2.44 GHz (section 8).
+
+The flow's slack rows come from the routed sequencer at the slow view
+(ss_n40C_1v60: setup 19.05 ns, hold 0.261 ns) and the fast view
+(ff_n40C_1v95: setup 20.83 ns, hold 0.158 ns), with a 5% derate, at 32 MHz.
+The routed design has no DRC or antenna violation.
+
+6. Typical curves
+-----------------
+
+Output power and gain against the available input power, both ranges, at tt
+and ss_hot, 2.48 GHz (run R5, extracted core). Each sweep stops at its
+first point past 1 dB of compression, marked x.
+
+.. image:: img/pout_gain.png
+
+PAE against output power, high range, tt and ss_hot, 2.48 GHz (run R5,
+extracted core).
+
+.. image:: img/pae.png
+
+S11 and S21 from 0.1 to 10 GHz, both ranges, tt (run R5, extracted core).
+
+.. image:: img/sparams.png
+
+Rollett K and |delta| from 0.1 to 10 GHz, both ranges, tt (run R5, extracted
+core).
+
+.. image:: img/stability.png
+
+Two-tone IM3 against the output power a tone, both ranges, at 40 and 1 MHz
+spacing (run R2, model fitted at tt).
+
+.. image:: img/im3.png
+
+7. Loadline
+-----------
+
+The plot gives the intrinsic drain current against the drain voltage at the
+sequencer's codes in each range, with the Cripps line from (Vmin, Imax) to
+(Vmax, 0), at tt and 2.48 GHz (run R5, loadline bench). The loadline bench
+runs the schematic core, whose drain holds only the devices. The codes were
+set by the extracted core's worst-case P1dB, where the drawn drain wiring adds
+capacitance, so on the schematic core the loops are open (0.16 in the high
+range and 0.60 in the low). This is an open item of the pending list.
+
+.. image:: img/loadline.png
+
+8. Behavioural model
+--------------------
+
+``model/dievra_model.sv`` is a real-number SystemVerilog model on the
+complex envelope. AM-AM follows Rapp and AM-PM follows Saleh, with one set
+for each range, and a first-order bias state with the time constant of the
+stage's answer to an envelope step scales the gain while the bias settles.
+``ready`` gates the output. The model bench fits one set for each range at its
+own corner from a stepped sweep and a step on the extracted core, and the
+committed sets are ``model/params_CORNER.txt``. The table gives those of tt
+(run R2).
+
+=========  ===========  ===========  ==========================================
+Parameter  High range   Low range    Meaning
+=========  ===========  ===========  ==========================================
+gain       18.19        10.35        small-signal voltage gain, V/V
+sat        1.621        0.931        Rapp saturation at the output, V peak
+smooth     1.37         1.49         Rapp smoothness p
+pm_alpha   -21.4        -24.7        Saleh AM-PM, rad/V^2
+pm_beta    10.98        8.32         Saleh AM-PM, 1/V^2
+tau_ns     35.0         28.5         bias time constant, ns
+memory     1.81         1.97         gain change per V^2 of unsettled bias
+=========  ===========  ===========  ==========================================
+
+At the output power where the 40 MHz IM3 is -30 dBc (6.6 dBm mean at tt), a
+pi/4-DQPSK and an 8DPSK burst (1 Msym/s, root-raised cosine 0.4) leave the
+model with 0.91% and 0.93% RMS EVM. ``doc/model.rst`` holds the IM3 sweeps and
+the modulated records at every corner.
+
+9. Layout
+---------
+
+The drawn core passes KLayout's and Magic's DRC and the netgen LVS (run R1,
+``signoff/core.toml``). The picture is made by ``make layout-png``.
+
+.. image:: img/core_layout.png

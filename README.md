@@ -34,24 +34,38 @@ shifters, both banks and Cblk. The coils and the bias block sit outside it in
 The table below gives every row of `signoff run` on `signoff/dievra.toml`
 and `signoff/core.toml`, with the typical corner and the worst corner over
 tt, ss_hot, ss_cold and ff_cold (and 2.40, 2.44 and 2.48 GHz where a row sets
-the frequency; tt is the worst over the band). The extracted columns come from
-the sign-off run of the models configuration on this commit, in which every
-bench that instantiates the core runs its drawn layout extracted with
-capacitance only (the bias block and coils stay schematics, which is why
-signoff labels its rows "on the schematic"). `core_gain_hi` runs the core
-extracted with wire resistance. The schematic columns come from one run of
-the P1dB benches on the schematic core (`signoff sim signoff/dievra.toml
-pout_hi pout_lo --corner tt,ss_hot,ss_cold,ff_cold`) at the codes then in use (drain code 3
-in both ranges), with each level restarted from the operating point and
-40 ns of settling, before the layout existed; the other rows were not run on
-the schematic at these sizes. The extracted figures are those of `.ci/run` on
-a clean clone with this commit's circuits (1845 s on 8 cores). `signoff/core.toml` ends
-SIGNOFF PASS, and `signoff/dievra.toml` ends SIGNOFF OPEN: the missed row and
-the parts not built yet stand in `signoff/pending`. Both planted faults (the
-vbn pull-down on the wrong enable, and segment B's drain via stack left out)
-are caught. The ten sequencer rows
+the frequency; tt is the worst over the band). The extracted columns of the
+transistor rows come from the sign-off run of `.ci/run` on a clean clone of
+commit e3e38fa (1845 s on 8 cores). The circuits and the layout have not
+changed since. In that run every bench that instantiates the core runs its
+drawn layout extracted with capacitance only (the bias block and coils stay
+schematics, which is why signoff labels its rows "on the schematic"), and
+`core_gain_hi` runs the core extracted with wire resistance. The schematic
+columns come from one run of the P1dB benches on the schematic core
+(`signoff sim signoff/dievra.toml pout_hi pout_lo --corner
+tt,ss_hot,ss_cold,ff_cold`) at the codes then in use (drain code 3 in both
+ranges), with each level restarted from the operating point and 40 ns of
+settling, before the layout existed; the other rows were not run on the
+schematic at these sizes. In that run `signoff/core.toml` ended
+SIGNOFF PASS, and `signoff/dievra.toml` ended SIGNOFF OPEN: the missed row and
+the open items stand in `signoff/pending`. The ten sequencer rows
 (seq_*), its waits and codes on transistors, are met at every corner and are
-left out of the table.
+left out of the table; `doc/datasheet.rst` lists them.
+
+The model rows come from `make model` of 2026-12-23 16:40 UTC
+(`doc/model.rst`): the model bench at every corner, which sweeps the
+extracted core at 2.44 GHz in both ranges, fits the real-number model
+(`model/dievra_model.sv`) and runs it in Icarus Verilog. The logic rows come
+from `signoff sim signoff/dievra.toml logic` and `flow` of 2026-12-23 16:48
+UTC: the self-checking bench and reset test of the sequencer in Icarus, and
+the sequencer through the stock OpenROAD flow on sky130hd at 32 MHz, timed at
+ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
+
+Four planted faults are listed in the configurations: the vbn pull-down on
+the wrong enable (row quiescent_current), the pre-driver mirror drawn with one
+finger of four (row im3_hi through the model's refit; -22.2 dBc at tt in a
+trial run on a patched copy), the range latched while the driver is on (row
+logic_bench) and segment B's drain via stack left out (LVS of the core).
 
 | Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Where | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,10 +102,16 @@ left out of the table.
 | choke_rdc | ≤ 1.5 ohm | | | 1.5 | 1.5 | tt | met |
 | loadline_room | ≥ 1 | | | 1 (schematic core) | 1 | tt | met |
 | core_gain_hi (core.toml) | ≥ 12 dB | | | 22.00 | 20.25 | ss_hot | met |
-| im3_hi, model_p1db, model_gain | | | | | | | not built |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | | | | | | not built |
+| im3_hi (model) | ≤ -30 dBc | | | -39.26 | -36.35 | ss_hot | met |
+| model_p1db (model) | ≤ 0.5 dB | | | 0.142 | 0.142 | tt | met |
+| model_gain (model) | ≤ 0.5 dB | | | 7.0e-5 | 1.4e-4 | ss_cold | met |
+| model_p1db_lo (model) | ≤ 0.5 dB | | | 0.108 | 0.119 | ff_cold | met |
+| model_gain_lo (model) | ≤ 0.5 dB | | | 5.1e-5 | 8.1e-5 | ss_cold | met |
+| logic_bench, logic_reset (RTL) | 0 | | | 0, 0 | | no corners | met |
+| logic_setup, logic_hold (routed) | ≥ 0 ns | | | 19.05, 0.158 | | slow and fast | met |
+| logic_route (routed) | 0 | | | 0 | | | met |
 | p1db_hi_stretch | ≥ 10 dBm | 10.58 | | 9.92 | | tt 2.48G | missed (stretch) |
-| im3_1mhz_stretch | ≤ -35 dBc | | | | | | not built |
+| im3_1mhz_stretch (model) | ≤ -35 dBc | | | -39.61 | -36.62 | ss_hot | met (stretch) |
 
 The loadline bench (row loadline_room) runs the schematic core; its search
 over corners and band edges is recorded in `doc/loadline.rst`. On the
@@ -114,10 +134,13 @@ The project needs these tools on the machine:
   `signoff/dievra.toml` and its locked limits. Only a run whose last line is
   SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
   item listed in `signoff/pending`.
-- ngspice 45, Yosys with read_slang, GNU make, Python 3 with NumPy and the
-  klayout module, KLayout, Magic and netgen.
+- ngspice 45, Yosys with read_slang, Icarus Verilog (iverilog and vvp), GNU
+  make, Python 3 with NumPy and the klayout module, KLayout, Magic and netgen.
+- OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default
+  `/opt/orfs/flow`), for the sequencer's flow bench.
 - The SKY130 PDK (sky130A) under `PDK_ROOT` (default `/opt/pdk`).
-- pytest, which `.ci/run` installs.
+- pytest, which `.ci/run` installs, and matplotlib for `make plots` only
+  (`python3 -m pip install matplotlib`), which CI does not run.
 
 ## Commands
 
@@ -140,5 +163,10 @@ corners and band edges), `make sparams` (`doc/sparams.rst`), `make crossings`
 (`doc/crossings.rst` and `doc/crossings_pout.rst`, the block benches at the
 corner crossings that CI does not run) and `python3 scripts/drive_split.py`
 (`doc/drive_split.rst`, P1dB at ss_hot with the real pre-driver and with a
-stiff copy). The target `model` is not built yet and stands in
-`signoff/pending`.
+stiff copy). `make model` runs the model bench at every corner, commits
+each corner's fitted parameters as `model/params_CORNER.txt` and writes
+`doc/model.rst` (fit and agreement, two-tone IM3 from -10 to +6 dBm a tone in
+both ranges, and pi/4-DQPSK and 8DPSK bursts with EVM and adjacent-channel
+power). `make plots` draws the datasheet's curves into `doc/img/` from bench
+runs at tt and ss_hot and from the model's IM3 sweep. The datasheet is
+`doc/datasheet.rst`.
