@@ -51,8 +51,12 @@ STEP_SKIP    = 8                # periods of network settling after the edge
 
 RANGES = {"hi": 1, "lo": 0}
 
-# Two-tone runs of the model
+# Two-tone runs; the transistor run records two periods of the 20 MHz grid
+# that the tones and their third-order products lie on
 TONE_OUT_DBM = 0.0
+TONE_SPACING = 40e6
+TWO_TONE_SETTLE_S = 150e-9
+TWO_TONE_RECORD_S = 100e-9
 SPACINGS = {"im3_dbc": 40e6, "im3_1mhz_dbc": 1e6}
 TONE_STEPS_DB = list(range(-2, 13))
 
@@ -97,15 +101,30 @@ def schedule():
 # Transistor deck
 # ----------------------------------------------------------------------------
 
-def deck_text(range_name, waveform):
+def stepped_source():
+    windows, edge, points, stop = schedule()
+    pwl = " ".join(f"{time:.6g} {emf:.6g}" for time, emf in points)
+    return [
+        "* Stepped tone, 50 ohm source",
+        f"Vamp amp 0 pwl({pwl})",
+        f"Brf  src 0 v = v(amp)*sin(2*pi*{FREQ:.6g}*time)",
+    ], stop
+
+
+def two_tone_source(tone_emf):
+    lines = ["* Two tones, 50 ohm source"]
+    lines.append(f"Vrf1 src mid sin(0 {tone_emf:.6g} {FREQ - TONE_SPACING / 2:.6g})")
+    lines.append(f"Vrf2 mid 0 sin(0 {tone_emf:.6g} {FREQ + TONE_SPACING / 2:.6g})")
+    return lines, TWO_TONE_SETTLE_S + TWO_TONE_RECORD_S
+
+
+def deck_text(title, range_name, source, stop, waveform):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    windows, edge, points, stop = schedule()
-    step = 1.0 / FREQ / 32.0
+    step = 1.0 / (FREQ + 1.5 * TONE_SPACING) / 32.0
     seg1 = RANGES[range_name]
-    pwl = " ".join(f"{time:.6g} {emf:.6g}" for time, emf in points)
     lines = [
-        f"* model bench, transistor sweep, {range_name} range",
+        f"* model bench, {title}, {range_name} range",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'ip' / 'dievra_analog.sp'}",
@@ -143,9 +162,7 @@ def deck_text(range_name, waveform):
         "Xdut rf_in rf_out iref bias_en seg_en0 seg_en1 dbank0 dbank1 dbank2 pbank0",
         "+ pbank1 vdd vdd_pa 0 dievra_analog",
         "",
-        "* Stepped tone, 50 ohm source and load",
-        f"Vamp amp 0 pwl({pwl})",
-        f"Brf  src 0 v = v(amp)*sin(2*pi*{FREQ:.6g}*time)",
+        *source,
         "Rsrc src rf_in 50",
         "Rload rf_out 0 50",
         "",
@@ -165,11 +182,11 @@ def deck_text(range_name, waveform):
     return "\n".join(lines)
 
 
-def simulate(range_name, folder):
-    deck = folder / f"sweep_{range_name}.sp"
-    waveform = folder / f"sweep_{range_name}.txt"
-    log = folder / f"sweep_{range_name}.log"
-    deck.write_text(deck_text(range_name, waveform))
+def simulate(tag, title, range_name, source, stop, folder):
+    deck = folder / f"{tag}.sp"
+    waveform = folder / f"{tag}.txt"
+    log = folder / f"{tag}.log"
+    deck.write_text(deck_text(title, range_name, source, stop, waveform))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
@@ -223,6 +240,8 @@ def characterise(range_name, time, value):
     pout = np.array([peak_to_dbm(r) for r in r_out])
     p1db_dbm, gain_db = p1db(pin, pout)
     rapp = fit_rapp(r_in, r_out)
+    used = 20.0 * np.log10(rapp.gain * r_in / r_out) <= 4.0
+    residual = float(np.sqrt(np.mean((20.0 * np.log10(rapp(r_in[used]) / r_out[used])) ** 2)))
     saleh = fit_saleh(r_in, phase)
     step, drift = step_response(time, value)
     memory = memory_coefficient(step, dbm_to_peak(STEP_FROM), dbm_to_peak(STEP_TO))
@@ -230,6 +249,7 @@ def characterise(range_name, time, value):
         "range": range_name, "pin": pin, "pout": pout, "phase": phase,
         "p1db_dbm": p1db_dbm, "gain_db": gain_db,
         "rapp": rapp, "saleh": saleh, "step": step, "memory": memory, "drift": drift,
+        "residual": residual,
     }
 
 
@@ -315,8 +335,9 @@ def model_sweep(runner, range_name):
 
 def two_tone_sweep(runner, tone_inputs, spacing, tau_s, range_hi, tag):
     """Output power a tone (dBm) and IM3 (dBc) for each input amplitude a
-    tone, tones at +-spacing/2, each level settled from the one below."""
-    sample_rate = 32.0 * spacing
+    tone, tones at +-spacing/2, each level settled from the one below. The
+    sample interval is at most a tenth of tau."""
+    sample_rate = 32.0 * spacing * max(1, math.ceil(10.0 / (tau_s * 32.0 * spacing)))
     record = int(round(4.0 / spacing * sample_rate))
     settle = int(math.ceil(max(10.0 * tau_s, 2.0 / spacing) * sample_rate))
     index = np.arange(settle + record)
@@ -344,7 +365,21 @@ def im3_at_output(runner, gain, tau_s, spacing):
     if not tone_dbm[0] <= TONE_OUT_DBM <= tone_dbm[-1]:
         raise BenchError(f"two-tone steps give {tone_dbm[0]:.2f} to {tone_dbm[-1]:.2f} dBm a tone, "
                          f"not {TONE_OUT_DBM} dBm")
-    return float(np.interp(TONE_OUT_DBM, tone_dbm, products))
+    level = np.interp(TONE_OUT_DBM, tone_dbm, 20.0 * np.log10(inputs))
+    return float(np.interp(TONE_OUT_DBM, tone_dbm, products)), float(10.0 ** (level / 20.0))
+
+
+def transistor_two_tone(time, value):
+    """Output power a tone (dBm) and IM3 (dBc) of the transistor run, from
+    the phasors of the tones and products over the record."""
+    start = TWO_TONE_SETTLE_S
+    stop = start + TWO_TONE_RECORD_S
+    power = {}
+    for order in (-3, -1, 1, 3):
+        freq = FREQ + order * TONE_SPACING / 2.0
+        power[order] = abs(phasor(time, value, freq, start, stop)) ** 2 / 100.0
+    tone = (power[-1] + power[1]) / 2.0
+    return 10.0 * math.log10(tone / 1e-3), 10.0 * math.log10(max(power[-3], power[3]) / tone)
 
 
 # ----------------------------------------------------------------------------
@@ -364,8 +399,10 @@ def main():
             raise BenchError(f"{name} is not set; run the bench through signoff")
 
     # Transistor sweeps, both ranges at once
+    source, stop = stepped_source()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        waves = dict(zip(RANGES, pool.map(lambda name: simulate(name, folder), RANGES)))
+        waves = dict(zip(RANGES, pool.map(
+            lambda name: simulate(f"sweep_{name}", "transistor sweep", name, source, stop, folder), RANGES)))
     results = {name: characterise(name, *waves[name]) for name in RANGES}
 
     params = folder / "params.txt"
@@ -389,12 +426,22 @@ def main():
             (f"tau{suffix}_ns", result["step"].tau_s * 1e9),
             (f"step_change{suffix}_pct", 100.0 * (result["step"].start / result["step"].final - 1.0)),
             (f"step_drift{suffix}_pct", result["drift"]),
+            (f"fit_rms{suffix}_db", result["residual"]),
         ):
             figures[key] = value
 
     hi = results["hi"]
+    inputs = {}
     for key, spacing in SPACINGS.items():
-        figures[key] = im3_at_output(runner, hi["rapp"].gain, hi["step"].tau_s, spacing)
+        figures[key], inputs[key] = im3_at_output(runner, hi["rapp"].gain, hi["step"].tau_s, spacing)
+
+    # Transistors at the model's input for 0 dBm a tone, 40 MHz apart
+    source, stop = two_tone_source(2.0 * inputs["im3_dbc"])
+    tone_dbm, im3_transistor = transistor_two_tone(
+        *simulate("two_tone_hi", "transistor two-tone", "hi", source, stop, folder))
+    figures["tone_transistor_dbm"] = tone_dbm
+    figures["im3_transistor_dbc"] = im3_transistor
+    figures["im3_err_db"] = abs(figures["im3_dbc"] - im3_transistor)
 
     for name, result in results.items():
         print(f"{name}: gain {result['rapp'].gain:.4g} V/V, sat {result['rapp'].sat:.4g} V, "

@@ -123,8 +123,9 @@ R1    ``.ci/run`` on a clean clone of commit e3e38fa (1845 s on 8 cores): ``sign
       ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is extracted with
       capacitance only, except in ``core.toml`` (with wire resistance); the bias block and
       the coils are schematics. The circuits and layout are unchanged since that commit.
-R2    ``make model`` of 2026-12-23 16:40 UTC (``doc/model.rst``): the model bench at every
-      corner, fitted to the extracted core's sweep, then the model in Icarus Verilog.
+R2    ``make model`` of 2026-12-23 17:48 UTC (``doc/model.rst``): the model bench at every
+      corner, fitted to the extracted core's sweep, then the model in Icarus Verilog, and
+      one two-tone transient of the extracted core for the IM3 comparison.
 R3    ``signoff sim signoff/dievra.toml logic`` and ``flow`` of 2026-12-23 16:48 UTC: the
       RTL benches in Icarus, and the stock OpenROAD flow of the sequencer on sky130hd.
 R4    ``signoff sim signoff/dievra.toml ctrl --corner tt,ss_hot,ss_cold,ff_cold`` of
@@ -188,18 +189,19 @@ seq_ready_wait_lo            8 +- 0.5                  8.0054       ss_cold     
 seq_codes_hi, seq_port_hi    >= 1         1            1            every corner   schematic   R4
 seq_codes_lo, seq_port_lo    >= 1         1            1            every corner   schematic   R4
 seq_range_lo, seq_reset      >= 1         1            1            every corner   schematic   R4
-im3_hi                       <= -30 dBc   -39.26       -36.35       ss_hot         model       R2
-model_p1db                   <= 0.5 dB    0.142        0.142        tt             model       R2
+im3_hi                       <= -30 dBc   -39.27       -36.35       ss_hot         model       R2
+model_p1db                   <= 0.5 dB    0.151        0.151        tt             model       R2
 model_gain                   <= 0.5 dB    7.0e-5       1.4e-4       ss_cold        model       R2
-model_p1db_lo                <= 0.5 dB    0.108        0.119        ff_cold        model       R2
-model_gain_lo                <= 0.5 dB    5.1e-5       8.1e-5       ss_cold        model       R2
+model_p1db_lo                <= 0.5 dB    0.114        0.126        ff_cold        model       R2
+model_gain_lo                <= 0.5 dB    5.1e-5       7.2e-5       ss_cold        model       R2
+im3_agree                    <= 3 dB      0.84         2.37         ss_cold        model       R2
 logic_bench                  0 failures   0                         no corners     RTL         R3
 logic_reset                  0 unknowns   0                         no corners     RTL         R3
 logic_setup                  >= 0 ns      19.05                     slow and fast  routed      R3
 logic_hold                   >= 0 ns      0.158                     slow and fast  routed      R3
 logic_route                  0            0                         routed once    routed      R3
 p1db_hi_stretch              >= 10 dBm    9.92                      tt 2.48G       extracted   R1
-im3_1mhz_stretch             <= -35 dBc   -39.61       -36.62       ss_hot         model       R2
+im3_1mhz_stretch             <= -35 dBc   -39.60       -36.61       ss_hot         model       R2
 ===========================  ===========  ===========  ===========  =============  ==========  ===
 
 The typical column of a row that sets the frequency is the worst of the three
@@ -209,7 +211,9 @@ series coil and the low range's port section, whose network loses 3.2 to 3.7
 dB, and the row stays open with its best figure. The stretch row
 p1db_hi_stretch misses by 0.08 dB at 2.48 GHz (10.14 dBm at 2.44 GHz), and
 im3_1mhz_stretch is met at every corner. The model rows compare the model
-with the transistor sweep of the same corner at 2.44 GHz (section 8).
+with the transistor sweep of the same corner at 2.44 GHz, and im3_agree
+compares the model's IM3 with a two-tone run of the extracted core at the
+same input (section 8).
 
 The flow's slack rows come from the routed sequencer at the slow view
 (ss_n40C_1v60: setup 19.05 ns, hold 0.261 ns) and the fast view
@@ -272,16 +276,19 @@ committed sets are ``model/params_CORNER.txt``. The table gives those of tt
 =========  ===========  ===========  ==========================================
 Parameter  High range   Low range    Meaning
 =========  ===========  ===========  ==========================================
-gain       18.19        10.35        small-signal voltage gain, V/V
-sat        1.621        0.931        Rapp saturation at the output, V peak
+gain       18.18        10.34        small-signal voltage gain, V/V
+sat        1.623        0.933        Rapp saturation at the output, V peak
 smooth     1.37         1.49         Rapp smoothness p
 pm_alpha   -21.4        -24.7        Saleh AM-PM, rad/V^2
 pm_beta    10.98        8.32         Saleh AM-PM, 1/V^2
 tau_ns     35.0         28.5         bias time constant, ns
-memory     1.81         1.97         gain change per V^2 of unsettled bias
+memory     1.83         1.98         gain change per V^2 of unsettled bias
 =========  ===========  ===========  ==========================================
 
-At the output power where the 40 MHz IM3 is -30 dBc (6.6 dBm mean at tt), a
+The model's IM3 at 40 MHz spacing lies 0.39 to 2.37 dB above that of a
+two-tone transient of the extracted core at the same input, so the model is
+pessimistic at every corner (run R2). At the output power where the 40 MHz
+IM3 is -30 dBc (6.6 dBm mean at tt), a
 pi/4-DQPSK and an 8DPSK burst (1 Msym/s, root-raised cosine 0.4) leave the
 model with 0.91% and 0.93% RMS EVM. ``doc/model.rst`` holds the IM3 sweeps and
 the modulated records at every corner.

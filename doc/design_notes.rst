@@ -176,7 +176,7 @@ that lists the same cells, unless a note says otherwise.
    10% high and was still falling at the step (period amplitudes of a
    signoff sim run of the model bench at tt). The sweep now stops at -9 dBm, which is as far as
    the fit reads (4 dB of compression), the hold is 100 ns, and the bench
-   prints the drift over the last 20 ns before the step (0.01 to 0.14% over
+   prints the drift over the last 20 ns before the step (0.03 to 0.20% over
    the four corners in make model). Note that the model's first-order bias
    state, fitted to the step up, predicts about 3% for that step down from
    deep compression, so the model is not meant for drive far past P1dB.

@@ -5,7 +5,9 @@ The plan was reviewed by reading and calculation before the first circuit was
 drawn, and a second reading of the plan and the requirements added three
 cases. The first cut was then read against its netlists and sign-off logs
 (section 3), and the architecture changes that closed the corners were
-reviewed from the requirements and the changed plan alone (section 4). The table below keeps each finding with its failing case, its
+reviewed from the requirements and the changed plan alone (section 4). The
+plan's model, logic verification, flow and planted faults were reviewed the
+same way once they were written (section 5). The table below keeps each finding with its failing case, its
 severity, the fix taken or the reason for none, and the test or run of the
 project that covers it. Rows named in the last column are rows of
 ``signoff run signoff/dievra.toml``.
@@ -299,3 +301,108 @@ findings are below.
      - The analog top carries estimates on drain, coil, rf_out, vbn, vcas and
        ipd.
      - every bench that runs dievra_analog
+
+5. Review of the model, logic verification and flow
+---------------------------------------------------
+
+The cases below were found from the requirements and the changed plan for
+the model bench, the sequencer's bench and reset test, the stock flow and
+the two new planted faults, by calculation and without circuit simulation.
+Figures in the last two columns come from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The gain is fitted through the first point, so the gain row is met by
+       construction, and the P1dB row only tests the fit. Rapp curves of one
+       gain and P1dB give IM3 of -41 to -60 dBc at 0 dBm a tone for p of 1 to
+       3, and a curve with 0.7 dB of gain expansion drives p to its bound.
+     - serious
+     - The model bench now runs the transistors with two tones 40 MHz apart
+       at the model's input for 0 dBm a tone and compares IM3 (own row
+       im3_agree, at most 3 dB), and prints the fit's RMS error. At tt the
+       transistors give -40.11 dBc at -0.03 dBm a tone against the model's
+       -39.27 dBc (0.39 to 2.37 dB over the corners, the model always the
+       higher), and the sweep shows no gain expansion (25.19 dB at
+       -36 dBm, 24.97 dB at -20 dBm), so p is fitted at 1.37.
+     - row im3_agree (``make model``); figures fit_rms_db and fit_rms_lo_db
+       (0.016 to 0.043 dB); tests/test_model_bench.py (known stage recovered)
+   * - M2
+     - The sweep stops at -9 dBm of input, which brackets P1dB only where
+       the gain exceeds about 21 dB in the high range.
+     - serious
+     - Kept. The measured gains are 24.2 to 26.7 dB (high) and 19.3 to
+       21.8 dB (low), which put the input P1dB at -14 to -16 dBm and give
+       more than 4 dB of compression at -9 dBm at every corner, also in the
+       planted pre-driver fault (20.2 dB, input P1dB -16.3 dBm). A sweep that
+       does not compress by 1 dB makes the bench fail, not pass.
+     - tests/test_envelope.py (sweep without compression refused);
+       ``make model`` (doc/model.rst); design note 2.11
+   * - M3
+     - Levels held 21.6 ns against tau of about 50 ns leave the bias unsettled
+       in the static curve, and the model adds its own lag on the same
+       schedule, so the lag is counted twice.
+     - minor
+     - Kept. The stage's answer to the step is about 1% (step change -0.8 to
+       -1.4% over the corners, tau 22 to 48 ns), so the unsettled share moves
+       the static curve by under 0.1 dB, and both sides of the P1dB row run
+       the same schedule. The step fit leaves residuals near 1e-5 of the
+       amplitude, and the level before the step is settled to 0.20%.
+     - figures step_change_pct and step_drift_pct of the model bench
+   * - M4
+     - The 1 MHz adjacent channel at 1 MHz offset takes in the burst's own
+       spectrum (-13.9 dBc with a linear driver), so it does not show
+       distortion.
+     - minor
+     - The record gives the burst before and after the model and says that
+       the 2 MHz channel is the one that shows distortion.
+     - doc/model.rst section 3
+   * - M5
+     - With samples 31.25 ns apart at 1 MHz spacing, the discrete bias update
+       lags by 36 ns in place of tau (50 ns), so the memory term is 2.9 dB
+       low.
+     - minor
+     - The model's update is now exact for power that moves linearly
+       between samples, and the two-tone runs sample at a tenth of tau or
+       finer.
+     - tests/test_model_bench.py (bias lag on a power ramp at 3 and 30 ns
+       intervals)
+   * - M6
+     - A synchronous-reset slip leaves the outputs unknown until the first
+       clock edge, which a reset test sampled only at clock edges never sees.
+     - serious
+     - Already held by the sequencer bench, which checks every output 1 ns
+       after each fall of rst_n. A copy with both registers' blocks made
+       synchronous gave 64 failures and 4 unknown outputs.
+     - rows logic_bench and logic_reset (trial on a patched copy)
+   * - M7
+     - An asynchronous release of rst_n or edge of tx_en reaches the state
+       flops on different clock edges and can split the state.
+     - serious
+     - Not changed. tx_en passes a two-flop synchroniser and range_hi is
+       read only while the driver is off. While the synchronised tx_en is
+       low, every register's reset value is a fixed point of its next state,
+       apart from the wait counter, which wraps unused at rest and restarts
+       on every change of direction, so a release seen on different edges
+       cannot split the state. The flow times rst_n as a 32 MHz input.
+     - sequencer bench (reset released with tx_en high); rows logic_setup
+       and logic_hold
+   * - M8
+     - The low range's wait to ready reads as 12 or 8 cycles, the way down
+       is not checked, and the planted range latch may go unseen.
+     - minor
+     - The low range's wait is 8 cycles from segment A, stated once in the
+       datasheet's enable sequence. The bench allows one step a clock edge
+       in order on the way down, and the ctrl bench measures each off wait
+       (3.998 to 4.002 cycles). The range latch fault gave 378 failures on a
+       patched copy, and sign-off plants it in every run.
+     - rows seq_ready_wait_lo, logic_bench; [[fault]]
+       tests/faults/logic_range_latch.patch
+

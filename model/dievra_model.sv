@@ -114,20 +114,27 @@ module dievra_model #(
 
   // The bias state follows the envelope power through the bias network's
   // first-order response. In steady state it equals r^2 and the output sits
-  // on the static curves, which the power sweep measures.
+  // on the static curves, which the power sweep measures. The update is exact
+  // for power that moves linearly between samples, so the lag stays right
+  // when the sample interval is not short against tau.
   real bias_state = 0.0;
+  real last_power = 0.0;
   real last_ns    = 0.0;
 
   always @(posedge clk) begin
     int  index;
-    real r, power, step, amplitude, phase;
+    real r, power, interval, decay, amplitude, phase;
 
     index = range_hi ? 1 : 0;
     r     = $sqrt(in_i * in_i + in_q * in_q);
     power = r * r;
 
-    step       = 1.0 - $exp(-($realtime - last_ns) / tau_ns[index]);
-    bias_state = bias_state + step * (power - bias_state);
+    interval = $realtime - last_ns;
+    decay    = $exp(-interval / tau_ns[index]);
+    if (interval > 0.0)
+      bias_state = decay * bias_state + (1.0 - decay) * last_power
+                 + (power - last_power) * (1.0 - tau_ns[index] / interval * (1.0 - decay));
+    last_power = power;
     last_ns    = $realtime;
 
     amplitude = am_am(index, r) * (1.0 + memory[index] * (bias_state - power));

@@ -225,16 +225,18 @@ def write_record(path, started, command, runs, sweeps, bursts, failures):
         "are those of the transistor sweep and of the model on the same stepped "
         "drive, tau is the time constant fitted to the envelope step from -20 to "
         "-12 dBm input, and the step change is the output's first answer against "
-        "its settled value.",
+        "its settled value. IM3 is that of two tones 40 MHz apart in the high "
+        "range at the input where the model gives 0 dBm a tone, from the model "
+        "and from one transient of the transistors at the same input.",
         "",
     ]
     header = ["Corner", "Range", "P1dB tr. dBm", "P1dB model dBm", "Gain tr. dB", "Gain model dB",
-              "tau ns", "Step change %"]
+              "tau ns", "Step change %", "IM3 tr. dBc", "IM3 model dBc"]
     rows = []
     for corner, run in runs.items():
         figures = run["figures"]
         if run["failure"] is not None:
-            rows.append([corner, "", "failed", "", "", "", "", ""])
+            rows.append([corner, "", "failed", "", "", "", "", "", "", ""])
             continue
         for name, suffix in (("hi", ""), ("lo", "_lo")):
             rows.append([corner, name,
@@ -243,7 +245,9 @@ def write_record(path, started, command, runs, sweeps, bursts, failures):
                          f"{figures[f'gain_transistor{suffix}_db']:.2f}",
                          f"{figures[f'gain_model{suffix}_db']:.2f}",
                          f"{figures[f'tau{suffix}_ns']:.1f}",
-                         f"{figures[f'step_change{suffix}_pct']:.2f}"])
+                         f"{figures[f'step_change{suffix}_pct']:.2f}",
+                         f"{figures['im3_transistor_dbc']:.2f}" if name == "hi" else "",
+                         f"{figures['im3_dbc']:.2f}" if name == "hi" else ""])
     lines += table(header, rows) + [""]
 
     lines += [
@@ -280,7 +284,10 @@ def write_record(path, started, command, runs, sweeps, bursts, failures):
         "specification. Adjacent-channel power is the worse of the two 1 MHz "
         "channels at the offset, against the 1 MHz main channel, from a "
         "Hann-windowed average spectrum. The input columns are the burst before "
-        "the model, so that the regrowth is their difference.",
+        "the model, so that the regrowth is their difference. Note that at 1 MHz "
+        "the channel takes in the burst's own spectrum, which reaches 0.7 MHz, "
+        "so there the input and output agree and the 2 MHz channel is the one "
+        "that shows distortion.",
         "",
     ]
     rows = []

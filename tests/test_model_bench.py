@@ -124,3 +124,21 @@ def test_cubic_two_tone_through_the_model(tmp_path):
     tones, products = bench.two_tone_sweep(runner, inputs, 40e6, 30e-9, 1, "cubic")
     assert tones[1] - tones[0] == pytest.approx(2.0, abs=0.1)
     assert products[1] - products[0] == pytest.approx(4.0, abs=0.2)
+
+
+@pytest.mark.parametrize("interval_ns", [3.0, 30.0])
+def test_bias_lag_on_a_power_ramp(tmp_path, interval_ns):
+    # With r^2 rising at a constant rate k, the settled bias state lags by
+    # tau k, so the gain sits m tau k low whatever the sample interval
+    results = known_results()
+    results["hi"]["memory"] = 2.0
+    params = tmp_path / "params.txt"
+    bench.write_params(params, results, "test")
+    runner = bench.ModelRunner(tmp_path, params)
+    tau, rate = 30e-9, 0.02 / 3e-6
+    times = np.arange(0.0, 3e-6, interval_ns * 1e-9)
+    r = np.sqrt(rate * times)
+    output = runner.run(f"ramp_{interval_ns:g}", r.astype(complex), interval_ns * 1e-9, 1)
+    late = times > 20 * tau
+    change = np.abs(output[late]) / results["hi"]["rapp"](r[late]) - 1.0
+    assert change == pytest.approx(-2.0 * tau * rate, rel=0.02)

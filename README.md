@@ -52,10 +52,11 @@ the open items stand in `signoff/pending`. The ten sequencer rows
 (seq_*), its waits and codes on transistors, are met at every corner and are
 left out of the table; `doc/datasheet.rst` lists them.
 
-The model rows come from `make model` of 2026-12-23 16:40 UTC
+The model rows come from `make model` of 2026-12-23 17:48 UTC
 (`doc/model.rst`): the model bench at every corner, which sweeps the
 extracted core at 2.44 GHz in both ranges, fits the real-number model
-(`model/dievra_model.sv`) and runs it in Icarus Verilog. The logic rows come
+(`model/dievra_model.sv`), runs it in Icarus Verilog and checks its IM3
+against one two-tone transient of the extracted core. The logic rows come
 from `signoff sim signoff/dievra.toml logic` and `flow` of 2026-12-23 16:48
 UTC: the self-checking bench and reset test of the sequencer in Icarus, and
 the sequencer through the stock OpenROAD flow on sky130hd at 32 MHz, timed at
@@ -102,16 +103,17 @@ logic_bench) and segment B's drain via stack left out (LVS of the core).
 | choke_rdc | ≤ 1.5 ohm | | | 1.5 | 1.5 | tt | met |
 | loadline_room | ≥ 1 | | | 1 (schematic core) | 1 | tt | met |
 | core_gain_hi (core.toml) | ≥ 12 dB | | | 22.00 | 20.25 | ss_hot | met |
-| im3_hi (model) | ≤ -30 dBc | | | -39.26 | -36.35 | ss_hot | met |
-| model_p1db (model) | ≤ 0.5 dB | | | 0.142 | 0.142 | tt | met |
+| im3_hi (model) | ≤ -30 dBc | | | -39.27 | -36.35 | ss_hot | met |
+| model_p1db (model) | ≤ 0.5 dB | | | 0.151 | 0.151 | tt | met |
 | model_gain (model) | ≤ 0.5 dB | | | 7.0e-5 | 1.4e-4 | ss_cold | met |
-| model_p1db_lo (model) | ≤ 0.5 dB | | | 0.108 | 0.119 | ff_cold | met |
-| model_gain_lo (model) | ≤ 0.5 dB | | | 5.1e-5 | 8.1e-5 | ss_cold | met |
+| model_p1db_lo (model) | ≤ 0.5 dB | | | 0.114 | 0.126 | ff_cold | met |
+| model_gain_lo (model) | ≤ 0.5 dB | | | 5.1e-5 | 7.2e-5 | ss_cold | met |
+| im3_agree (model against extracted) | ≤ 3 dB | | | 0.84 | 2.37 | ss_cold | met |
 | logic_bench, logic_reset (RTL) | 0 | | | 0, 0 | | no corners | met |
 | logic_setup, logic_hold (routed) | ≥ 0 ns | | | 19.05, 0.158 | | slow and fast | met |
 | logic_route (routed) | 0 | | | 0 | | | met |
 | p1db_hi_stretch | ≥ 10 dBm | 10.58 | | 9.92 | | tt 2.48G | missed (stretch) |
-| im3_1mhz_stretch (model) | ≤ -35 dBc | | | -39.61 | -36.62 | ss_hot | met (stretch) |
+| im3_1mhz_stretch (model) | ≤ -35 dBc | | | -39.60 | -36.61 | ss_hot | met (stretch) |
 
 The loadline bench (row loadline_room) runs the schematic core; its search
 over corners and band edges is recorded in `doc/loadline.rst`. On the
