@@ -13,7 +13,7 @@ CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all build test loadline sweep sparams crossings layout pex layout-png model plots clean
+.PHONY: all build test loadline loadline-drawn sweep sparams crossings layout pex layout-png model plots clean
 
 # ----------------------------------------------------------------------------
 # Main job: build, every bench at tt, results
@@ -65,6 +65,10 @@ test: build
 
 loadline: build
 	python3 scripts/loadline_sweep.py --config $(CONFIG)
+
+loadline-drawn: build
+	python3 scripts/loadline_sweep.py --config bench/loadline_drawn.toml --bench loadline_drawn \
+	    --record doc/loadline_drawn.rst --corners tt ss_hot --edges 2.40G 2.44G 2.48G
 
 sweep: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sweep.rst \

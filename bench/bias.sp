@@ -40,6 +40,16 @@ Xchb fb db dievra_coil l=30n
 Xsa  da rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86
 Xsb  db rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=96 nf2=72
 
+* Knee copy of segment A: its drain held at the 0.5 V knee of the power
+* budget, its vcas a copy of the bias block's so that it loads nothing, and
+* its vbn ramped by 0.5 V over 1 us after the bias has settled, so that its
+* current passes twice segment A's quiescent current, the class-A peak
+Vkd  kd  0 0.5
+Vjk  kd  dk 0
+Bvck vck 0 v = v(vcas)
+Bvbk vbk 0 v = v(vbn) + 0.5*max(0, min(1, (time - 1.6u)/1u))
+Xsk  dk 0 vbk vck ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86
+
 .csparam vdd_run = {vdd}
 .csparam vdd_pa_run = {vdd_pa}
 
@@ -47,7 +57,9 @@ Xsb  db rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=96 nf2=72
 set num_threads=1
 save v(vbn) v(vcas) v(iref) v(en) v(xsa.x) i(vib) i(vipb) i(vja) i(vjb)
 save @m.xsa.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth]
-tran 0.2n 1.6u
+save v(xsk.x) v(vck) i(vjk) @m.xsk.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth]
+save @m.xsk.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+tran 0.2n 2.6u
 
 * ----------------------------------------------------------------------------
 * Settled values, mean of the last 200 ns
@@ -85,7 +97,21 @@ if settle_vcas_ns > settle_ns
   let settle_ns = settle_vcas_ns
 end
 
+* ----------------------------------------------------------------------------
+* Knee: the knee copy at twice segment A's quiescent current, drain at 0.5 V
+* ----------------------------------------------------------------------------
+let ik_peak = 2*ia
+meas tran t_knee when i(vjk)=$&ik_peak rise=1 from=1.6u
+meas tran vx_knee_v find v(xsk.x) at=$&t_knee
+meas tran vcas_knee_v find v(vck) at=$&t_knee
+meas tran vth2_knee_v find @m.xsk.xm2.msky130_fd_pr__nfet_g5v0d10v5[vth] at=$&t_knee
+meas tran vdsat1_knee_v find @m.xsk.xm1.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_knee
+let vov2_knee_v = vcas_knee_v - vx_knee_v - vth2_knee_v
+let m1_sat_knee_v = vx_knee_v - vdsat1_knee_v
+let ik_peak_ma = ik_peak*1e3
+
 print vbn_v vcas_v vx_v vgs2_v vov2_v ia_ma ib_ma ia_ratio ib_ratio bias_mw
+print ik_peak_ma vx_knee_v vth2_knee_v vov2_knee_v vdsat1_knee_v m1_sat_knee_v
 print settle_vbn_ns settle_vcas_ns settle_ns
 .endc
 

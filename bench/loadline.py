@@ -36,6 +36,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|interrupted due to err
                      r"|singular matrix|too (few|many) parameters|unable to open|no such command"
                      r"|transient op started", re.IGNORECASE)
 
+CORE_CARD = re.compile(r"^\s*\.subckt\s+dievra_core\s", re.IGNORECASE | re.MULTILINE)
+
 # Codes are those of the drive calibration; the search covers every code
 RANGES = {
     "hi": {"seg_en1": 1, "dbank": 4, "pbank": 1},
@@ -115,11 +117,16 @@ def deck_text(tag, seg_en1, trials, freq, folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     pins, analog = split_analog()
     nets = {"vss": "0"}
+
+    # The schematic core, unless the configuration lists the drawn core
+    core = [] if CORE_CARD.search(Path(netlist).read_text()) else \
+        [f".include {ROOT / 'ip' / 'dievra_core.sp'}"]
+
     lines = [
         f"* loadline bench, {tag.replace('_', ' ')}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'ip' / 'dievra_core.sp'}",
+        *core,
         "",
         "* Analog top with the core's drain and dtune apart",
         *analog,

@@ -133,6 +133,12 @@ R4    ``signoff sim signoff/dievra.toml ctrl --corner tt,ss_hot,ss_cold,ff_cold`
 R5    ``make plots`` runs of 2026-12-23 16:30 to 16:55 UTC (``scripts/plots.py``): pout_hi
       and pout_lo at tt and ss_hot, sparams at tt on the extracted core, loadline at tt on
       the schematic core.
+R6    ``signoff sim signoff/dievra.toml bias`` at tt, ss_hot, ss_cold and ff_cold of
+      2026-12-23 19:20 UTC: the bias bench with its knee copy of segment A (schematic).
+R7    Scratch runs of 2026-12-23 19:25 to 20:40 UTC on the drawn core, named where used:
+      the pout decks of a ``signoff sim`` run folder on the core extracted with wire
+      resistance (``.options klu`` added), and the loadline bench on the core extracted
+      with capacitance (``doc/loadline_drawn.rst``).
 ====  =======================================================================================
 
 5.2 Table
@@ -179,6 +185,8 @@ cascode_node                 <= 1.8 V     1.14         1.22         ff_cold     
 choke_drop                   <= 50 mV     32.8         34.6         ff_cold        extracted   R1
 predriver_match              <= -10 dB    -21.7        -13.9        ff_cold        schematic   R1
 bias_power                   <= 1 mW      0.786        0.952        ff_cold        schematic   R1
+knee_overdrive               >= 0.5 V     0.879        0.741        ss_cold        schematic   R6
+knee_m1_saturation           >= 0 V       0.119        0.0087       ss_hot         schematic   R6
 choke_rdc                    <= 1.5 ohm   1.5          1.5          every corner   schematic   R1
 loadline_room                >= 1         1                         tt only        schematic   R1
 core_gain_hi (core.toml)     >= 12 dB     22.00        20.25        ss_hot         extr. + R   R1
@@ -214,6 +222,17 @@ im3_1mhz_stretch is met at every corner. The model rows compare the model
 with the transistor sweep of the same corner at 2.44 GHz, and im3_agree
 compares the model's IM3 with a two-tone run of the extracted core at the
 same input (section 8).
+
+The knee rows hold a copy of segment A with its drain at the 0.5 V knee of
+the power budget while its vbn is ramped until it carries twice segment A's
+quiescent current, the class-A peak. M2's overdrive there is 0.74 to 0.92 V,
+and M1 keeps 9 mV above its saturation voltage at ss_hot.
+
+The transistor rows see the drawn core extracted with capacitance only. With
+wire resistance the low range gives 2.16 dBm of P1dB and 16.67 dB of gain at
+ss_hot, 2.48 GHz, against 3.61 dBm and 19.29 dB, and the high range gives
+7.42 dBm of P1dB, below its 8 dBm row, against 8.69 dBm (run R7). This loss
+stands open in the pending list.
 
 The flow's slack rows come from the routed sequencer at the slow view
 (ss_n40C_1v60: setup 19.05 ns, hold 0.261 ns) and the fast view
@@ -257,7 +276,10 @@ sequencer's codes in each range, with the Cripps line from (Vmin, Imax) to
 runs the schematic core, whose drain holds only the devices. The codes were
 set by the extracted core's worst-case P1dB, where the drawn drain wiring adds
 capacitance, so on the schematic core the loops are open (0.16 in the high
-range and 0.60 in the low). This is an open item of the pending list.
+range and 0.60 in the low). Run on the extracted core once (run R7, tt,
+2.44 GHz), the search finds no closed line at drain code 0 in the high range
+with port code 0 or 1, and picks drain 1, port 2 (160 ohm) in the low range.
+Both are open items of the pending list.
 
 .. image:: img/loadline.png
 

@@ -193,6 +193,15 @@ that lists the same cells, unless a note says otherwise.
    pre-driver's sink drawn with one finger of four starves the pre-driver to
    a quarter of its current and gives -22.2 dBc, and is the planted fault.
 
+2.12 Power sweep figures depend on the linear solver
+   The same deck of the high-range sweep (extracted core, tt, 2.44 GHz, drain
+   code 0, port code 1) gave 25.22 dB of small-signal gain and 10.14 dBm of
+   P1dB with ngspice's default Sparse solver, and 25.14 dB and 10.05 dBm with
+   KLU (scratch runs from the sign-off run folder). The time step control, not
+   the circuit, moves the figures, so a P1dB within about 0.1 dB of its limit
+   is not decided by the bench. The benches keep the default solver, which
+   every recorded figure used.
+
 3. Corners and the drawn core
 -----------------------------
 
@@ -300,6 +309,67 @@ that lists the same cells, unless a note says otherwise.
    zero, estimated at 1 to 2 dB more low-range power, but that resistance lies
    below the low range's Cripps line, and the specification sets each range's
    resistance on its line. The choice stays with the specification.
+
+3.13 Wire resistance costs 1.3 to 1.5 dB of P1dB
+   Magic's extraction with wire resistance could be simulated once KLU was
+   chosen as the linear solver: with the default solver the run had printed no
+   level after 15 minutes, and with KLU the whole sweep took about 25 minutes
+   on one thread. At ss_hot, 2.48 GHz the low range gave 16.67 dB of
+   small-signal gain and 2.16 dBm of P1dB, against 19.29 dB and 3.61 dBm on
+   the capacitance-only netlist, and the supply power fell from 39.6 to 37.4
+   mW (scratch runs of the pout_lo deck from a ``signoff sim`` run folder,
+   with ``.options klu`` added). The phase of the gain moved by 18 degrees.
+   The high range at the same corner gave 21.79 dB of gain and 7.42 dBm of
+   P1dB, against 8.69 dBm in the sign-off run, so with wire resistance it
+   misses its 8 dBm row too. Most of the gain goes in the vss net and in the
+   contacts of the devices (doc/layout_notes.rst, section 3). Magic gives a
+   diffusion contact 185 ohm and the kit's transistor models carry their own
+   source and drain resistance, so part of this may be counted twice; that was
+   not checked. No fix has been made. The sign-off configuration still
+   simulates the core with capacitance only, and the figures stand in
+   signoff/pending.
+
+3.14 Loadline search on the extracted core
+   The loadline bench was run once with the drawn core extracted (tt, 2.44
+   GHz, doc/loadline_drawn.rst). In the high range the loop is least at drain
+   code 0 for port codes 0 and 1 and does not close there (loop area 0.23 and
+   0.086, against 0.001 to 0.06 on the schematic), so the drawn drain holds
+   more capacitance than the bank can take out. The line closes only with the
+   low-range port section on (port codes 2 and 3, 99 and 96 ohm), where the
+   network loses about 3.5 dB, and the search picks port code 3, which the
+   transfer run puts far below code 1. The low range closes at drain code 1,
+   port code 2 (160 ohm). The sequencer keeps the codes chosen by the
+   extracted core's worst-case P1dB (note 3.10). The transfer run on the
+   extracted core (tt, 2.44 GHz, one ``signoff sim`` run for each code pair)
+   gives 10.14 dBm at the high range's codes (drain 0, port 1) against 9.80 at
+   drain code 1, 10.23 at port code 0 and 6.86 at port code 2, and 5.84 dBm at
+   the low range's codes (0, 2) against 5.36 at drain code 1, 6.83 at port
+   code 1 and 5.28 at port code 3. As on the schematic (note 1.9), port code 0
+   in the high range and port code 1 in the low range give more power at tt
+   with resistances below the Cripps line.
+
+3.15 Pre-driver sizes give 0.15 dB of low-range P1dB
+   The pre-driver was probed at the low range's P1dB drive (ss_hot, 2.48 GHz,
+   scratch decks from a ``signoff sim`` run folder). Its own gain falls 0.31
+   dB there, while the output stage's falls 0.78 dB. M1's current swings from
+   3.1 to 11.3 mA around 7 mA, and its fundamental gm falls from 54.2 to 51.8
+   mS, half from its curvature and half from the self-bias, since Ml holds the
+   mean current and Rf pulls the gate about 5 mV down. An ideal source in
+   place of Ml gave 0.54 dB more P1dB, about 0.3 dB of it from Ml's 3 mS
+   output conductance, and an ideal header 0.08 dB. M1 stays at least 0.42 V
+   above saturation. Thirteen size changes were run on the schematic (M1 from
+   160 to 480 um, Ml and Md at L 0.3 um or with 10 um fingers, Rf from 200 to
+   300 ohm, and combinations). The best, Ml at 46 fingers (8.2 mA at tt), M1
+   at 264 um and Rf at 210 ohm, raised the extracted core's low-range P1dB
+   from 3.61 to 3.76 dBm and the high range's schematic P1dB by 0.17 dB, and
+   took the quiescent power to 69.73 mW at tt against the 70 mW row. A wider
+   M1 alone made it worse (2.53 dBm at twice the width, against 2.71 dBm on
+   the schematic at the sequencer's codes), and Rf above 250 ohm broke the
+   match. The change was not taken, because it leaves 0.27 mW of the quiescent
+   row and the pre-driver 2.2 mA over its 6 mA budget for 0.15 dB, and the row
+   is still missed. Closing the gap to the stiff drive needs a different
+   pre-driver (degeneration, a DC-blocked Rf with its own gate bias, or a
+   tuned load), which was not tried.
 
 4. Layout
 ---------

@@ -34,15 +34,15 @@ def knee_volts():
     return match.group(1)
 
 
-def run_bench(config, corner, edge):
-    out = ROOT / "build" / "records" / f"loadline.{corner}.{edge}"
-    command = ["signoff", "sim", config, "loadline", "--corner", corner, "--at", f"freq={edge}",
+def run_bench(config, bench, corner, edge):
+    out = ROOT / "build" / "records" / f"{bench}.{corner}.{edge}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--at", f"freq={edge}",
                "--out", str(out), "-j", "1"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = run.stdout + run.stderr
 
     # signoff prints one line for the run: "loadline CORNER freq=F: a=1, b=2" or its failure
-    lines = [line for line in output.splitlines() if line.startswith(f"loadline {corner}")]
+    lines = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}")]
     if run.returncode != 0 and not lines:
         return {}, f"signoff sim exited with {run.returncode}: {output.strip()[-300:]}"
     if not lines:
@@ -77,7 +77,7 @@ def rst_table(head, rows):
     return lines + [rule]
 
 
-def write_record(path, command, started, results):
+def write_record(path, command, started, results, netlists):
     head = ["Corner", "Edge", "Range", "dbank / pbank", "R (ohm)", "Vmin (V)", "Vmax (V)",
             "Imax (mA)", "Loop", "Room"]
     rows, failures = [], []
@@ -99,7 +99,7 @@ def write_record(path, command, started, results):
         "The drain-bank code that gives the least loop area is kept for each port-bank code,",
         f"and of those the one whose resistance is nearest the Cripps line from a {knee_volts()} V knee",
         "is chosen. The record below was written by the command",
-        f"``{command}`` on {started:%Y-%m-%d}, on the schematic netlists.",
+        f"``{command}`` on {started:%Y-%m-%d}, on {netlists}.",
         "",
         "2. Results",
         "----------",
@@ -125,6 +125,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/dievra.toml")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--edges", nargs="+", default=list(EDGES))
+    parser.add_argument("--bench", default="loadline")
     parser.add_argument("--record", default="doc/loadline.rst")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     arguments = parser.parse_args(argv)
@@ -133,6 +134,8 @@ def main(argv=None):
     command = "python3 scripts/loadline_sweep.py"
     if arguments.config != "signoff/dievra.toml":
         command += f" --config {arguments.config}"
+    if arguments.bench != "loadline":
+        command += f" --bench {arguments.bench} --record {arguments.record}"
     if arguments.corners != list(CORNERS):
         command += " --corners " + " ".join(arguments.corners)
     if arguments.edges != list(EDGES):
@@ -141,13 +144,15 @@ def main(argv=None):
     # Each corner and edge is its own sign-off call in its own folder
     pairs = [(corner, edge) for corner in arguments.corners for edge in arguments.edges]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        outcomes = list(pool.map(lambda pair: run_bench(arguments.config, *pair), pairs))
+        outcomes = list(pool.map(lambda pair: run_bench(arguments.config, arguments.bench, *pair), pairs))
     results = dict(zip(pairs, outcomes))
     for (corner, edge), (figures, failure) in results.items():
         print(f"{corner} {edge}: {failure or ', '.join(f'{k}={v:g}' for k, v in figures.items())}",
               flush=True)
 
-    write_record(ROOT / arguments.record, command, started, results)
+    netlists = "the schematic netlists" if arguments.bench == "loadline" else \
+        "the drawn core extracted with capacitance, the bias block and the coils as schematics"
+    write_record(ROOT / arguments.record, command, started, results, netlists)
     return 1 if any(failure for _, failure in results.values()) else 0
 
 

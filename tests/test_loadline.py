@@ -200,3 +200,30 @@ def test_spice_numbers(text, value):
 def test_bad_spice_number_fails():
     with pytest.raises(LoadlineError):
         parse_spice_number("fast")
+
+
+# ----------------------------------------------------------------------------
+# Bench deck: schematic or drawn core
+# ----------------------------------------------------------------------------
+
+def bench_deck(folder, monkeypatch, netlist_text):
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+    import loadline as bench
+
+    netlist = folder / "cells.spice"
+    netlist.write_text(netlist_text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    trial = bench.Trial(dbank=4, pbank=1, amp=0.02)
+    return bench.deck_text("hi_grid", 1, [trial], 2.44e9, folder)
+
+
+def test_deck_includes_schematic_core_without_drawn_core(tmp_path, monkeypatch):
+    deck = bench_deck(tmp_path, monkeypatch, ".subckt dievra_segment a b\n.ends\n")
+    assert re.search(r"^\.include \S*ip/dievra_core\.sp$", deck, re.MULTILINE)
+
+
+def test_deck_leaves_out_schematic_core_with_drawn_core(tmp_path, monkeypatch):
+    deck = bench_deck(tmp_path, monkeypatch, "* extracted\n.subckt dievra_core rf_in rf_out\n.ends\n")
+    assert "ip/dievra_core.sp" not in deck

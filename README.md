@@ -100,6 +100,8 @@ logic_bench) and segment B's drain via stack left out (LVS of the core).
 | choke_drop | ≤ 50 mV | | | 32.8 | 34.6 | ff_cold | met |
 | predriver_match | ≤ -10 dB | | | -21.7 | -13.9 | ff_cold | met |
 | bias_power | ≤ 1 mW | | | 0.786 | 0.952 | ff_cold | met |
+| knee_overdrive (schematic) | ≥ 0.5 V | 0.879 | 0.741 | | | ss_cold | met |
+| knee_m1_saturation (schematic) | ≥ 0 V | 0.119 | 0.0087 | | | ss_hot | met |
 | choke_rdc | ≤ 1.5 ohm | | | 1.5 | 1.5 | tt | met |
 | loadline_room | ≥ 1 | | | 1 (schematic core) | 1 | tt | met |
 | core_gain_hi (core.toml) | ≥ 12 dB | | | 22.00 | 20.25 | ss_hot | met |
@@ -115,9 +117,23 @@ logic_bench) and segment B's drain via stack left out (LVS of the core).
 | p1db_hi_stretch | ≥ 10 dBm | 10.58 | | 9.92 | | tt 2.48G | missed (stretch) |
 | im3_1mhz_stretch (model) | ≤ -35 dBc | | | -39.60 | -36.61 | ss_hot | met (stretch) |
 
+The knee rows come from the bias bench on the schematic blocks at each corner
+(`signoff sim signoff/dievra.toml bias`, 2026-12-23 19:20 UTC): a copy of
+segment A with its drain held at the 0.5 V knee carries twice its quiescent
+current, and the bench prints M2's overdrive and M1's margin above its
+saturation voltage there.
+
+Every transistor row above sees the core extracted with capacitance only.
+Scratch runs of the P1dB decks on the core extracted with wire resistance
+(ss_hot, 2.48 GHz, KLU solver) give 7.42 dBm in the high range, below its
+8 dBm row, and 2.16 dBm in the low range (design notes 3.13). That loss is an
+open item of `signoff/pending`.
+
 The loadline bench (row loadline_room) runs the schematic core; its search
-over corners and band edges is recorded in `doc/loadline.rst`. On the
-extracted core the best codes lie lower, so the sequencer's codes were set by
+over corners and band edges is recorded in `doc/loadline.rst`. One run on the
+extracted core at tt, 2.44 GHz is recorded in `doc/loadline_drawn.rst`: the
+high range's line does not close at drain code 0 unless the low range's port
+section is on. On the extracted core the best codes lie lower, so the sequencer's codes were set by
 the extracted core's worst-case P1dB: drain code 0 and port code 1 in the high
 range, drain code 0 and port code 2 in the low range (design notes 3.6 and
 3.10). The resistances sit below the specification's 180 and 360 ohm because
@@ -160,7 +176,9 @@ configuration in `signoff/`, then the pending list):
 build/extracted, and `make layout-png` renders the committed picture. The
 recorded runs, each written by its generator and naming its command, are
 `make loadline` (`doc/loadline.rst`, code search over corners and band edges
-on the schematic core), `make sweep` (`doc/sweep.rst`, P1dB and PAE over
+on the schematic core), `make loadline-drawn` (the same search on the
+extracted core at tt and ss_hot; `doc/loadline_drawn.rst` holds the record of
+the narrower command that it names, tt at 2.44 GHz only), `make sweep` (`doc/sweep.rst`, P1dB and PAE over
 corners and band edges), `make sparams` (`doc/sparams.rst`), `make crossings`
 (`doc/crossings.rst` and `doc/crossings_pout.rst`, the block benches at the
 corner crossings that CI does not run) and `python3 scripts/drive_split.py`
