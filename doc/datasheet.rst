@@ -224,9 +224,10 @@ compares the model's IM3 with a two-tone run of the extracted core at the
 same input (section 8).
 
 The knee rows hold a copy of segment A with its drain at the 0.5 V knee of
-the power budget while its vbn is ramped until it carries twice segment A's
-quiescent current, the class-A peak. M2's overdrive there is 0.74 to 0.92 V,
-and M1 keeps 9 mV above its saturation voltage at ss_hot.
+the power budget while its vbn is ramped over 1 us until it carries twice
+segment A's quiescent current, the class-A peak. This is an operating point
+taken slowly, not the stage under RF drive. M2's overdrive there is 0.74 to
+0.92 V, and M1 keeps 9 mV above its saturation voltage at ss_hot.
 
 The transistor rows see the drawn core extracted with capacitance only. With
 wire resistance the low range gives 2.16 dBm of P1dB and 16.67 dB of gain at

@@ -83,9 +83,12 @@ design work.
      - vcas of about 2.1 V from vdd_pa by a replica stack; the off segment
        pulls its M2 gate low.
      - bias bench (vbn, vcas, Vgs2 and M2's quiescent overdrive at every
-       corner, 0.28 V at ss_cold); dc bench (vcas_v,
-       vx_hi_v); row cascode_node (highest M1 drain voltage at P1dB); row
-       p1db_hi at ss_cold
+       corner, 0.20 V at ss_cold in the bias runs of 2026-12-23 19:20 UTC);
+       rows knee_overdrive and knee_m1_saturation (an operating point with
+       the drain held at the 0.5 V knee and twice the quiescent current,
+       M2's overdrive 0.74 V at ss_cold); dc bench (vcas_v, vx_hi_v); row
+       cascode_node (highest M1 drain voltage at P1dB); row p1db_hi at
+       ss_cold
    * - R7
      - Bank bias resistors from vdd_pa draw 125 uA each through an on switch
        and move the current ratio to 0.566.

@@ -127,7 +127,8 @@ def main(argv=None):
     parser.add_argument("--edges", nargs="+", default=list(EDGES))
     parser.add_argument("--bench", default="loadline")
     parser.add_argument("--record", default="doc/loadline.rst")
-    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    # Each bench call runs both ranges at once, so two ngspice threads a job
+    parser.add_argument("--jobs", type=int, default=max(1, ((os.cpu_count() or 2) - 1) // 2))
     arguments = parser.parse_args(argv)
 
     started = datetime.datetime.now(datetime.timezone.utc)
