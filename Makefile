@@ -13,7 +13,7 @@ CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all build test loadline loadline-drawn sweep sparams crossings layout pex layout-png model plots clean
+.PHONY: all build test loadline network sweep sparams crossings layout pex layout-png model plots clean
 
 # ----------------------------------------------------------------------------
 # Main job: build, every bench at tt, results
@@ -64,11 +64,12 @@ test: build
 # ----------------------------------------------------------------------------
 
 loadline: build
-	python3 scripts/loadline_sweep.py --config $(CONFIG)
+	python3 scripts/loadline_sweep.py --config bench/records.toml --bench loadline_search \
+	    --record doc/loadline.rst --corners tt ss_hot --edges 2.44G 2.48G
 
-loadline-drawn: build
-	python3 scripts/loadline_sweep.py --config bench/loadline_drawn.toml --bench loadline_drawn \
-	    --record doc/loadline_drawn.rst --corners tt ss_hot --edges 2.40G 2.44G 2.48G
+network: build
+	python3 scripts/record.py --config bench/records.toml --record doc/network.rst \
+	    --benches network --corners tt ss_hot ff_cold --figures
 
 sweep: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sweep.rst \

@@ -35,8 +35,8 @@ Xpd  rf_in rfd ipd en vdd 0 dievra_predriver
 * Segments, each on its own choke and ammeter
 Vja  vdd_pa fa 0
 Vjb  vdd_pa fb 0
-Xcha fa da dievra_coil l=30n
-Xchb fb db dievra_coil l=30n
+Xcha fa da dievra_coil l=6n
+Xchb fb db dievra_coil l=6n
 Xsa  da rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86
 Xsb  db rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=96 nf2=72
 

@@ -5,7 +5,7 @@
 
 * Choke and series coil, each driven by a 1 A test current to ground
 Ich 0 ach dc 1m ac 1
-Xch ach 0 dievra_coil l=30n
+Xch ach 0 dievra_coil l=6n
 Ils 0 als dc 1m ac 1
 Xls als 0 dievra_coil l=5n
 

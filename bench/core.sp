@@ -41,7 +41,7 @@ Cpout rf_out 0 100f
 Xbias iref vbn vcas ipd bias_en vdd vdd_pa 0 dievra_bias
 Xcore rf_in rf_out drain drain coil vbn vcas ipd bias_en seg_en0 seg_en1 dbank0
 + dbank1 dbank2 pbank0 pbank1 vdd vdd_pa 0 dievra_core
-Xchoke vdd_pa drain dievra_coil l=30n
+Xchoke vdd_pa drain dievra_coil l=6n
 Xls    coil rf_out  dievra_coil l=5n
 
 * Ports, 50 ohm

@@ -12,7 +12,6 @@
 .include $ROOT/bench/pins.inc
 .include $ROOT/bench/rfport.inc
 
-.csparam rdc_choke = {0.05*30}
 .csparam rb_nom = {1.09e3*20}
 .csparam lo_d0 = {dbank_lo0} lo_d1 = {dbank_lo1} lo_d2 = {dbank_lo2}
 .csparam lo_p0 = {pbank_lo0} lo_p1 = {pbank_lo1}
@@ -28,6 +27,7 @@ option noinit
 * Currents come from a 400 ns transient, averaged over its last 100 ns,
 * because a failed operating point would pass silently as a transient one.
 let sections = 5
+let rdc_choke = @r.xdut.xchoke.rdc[resistance]
 let range = 0
 while range < 2
   if range = 1
@@ -48,12 +48,13 @@ while range < 2
   let ipa = -i(vpa)
   let idd = -i(vdd)
   let pw = v(vdd)*idd + v(vdd_pa)*ipa
-  let rb = (v(xdut.xcore.en_d0_b) - v(xdut.xcore.xdb0_bp))
-  let rb = rb + (v(xdut.xcore.en_d1_b) - v(xdut.xcore.xdb1_bp))
-  let rb = rb + (v(xdut.xcore.en_d2_b) - v(xdut.xcore.xdb2_bp))
-  let rb = rb + (v(xdut.xcore.en_p0_b) - v(xdut.xcore.xpb0_bp))
-  let rb = rb + (v(xdut.xcore.en_p1_b) - v(xdut.xcore.xpb1_bp))
-  let rb = abs(rb)/rb_nom
+  * Magnitudes are summed, so leakages of opposite sign cannot cancel
+  let rb = abs(v(xdut.xcore.en_d0_b) - v(xdut.xcore.xdb0_bp))
+  let rb = rb + abs(v(xdut.xcore.en_d1_b) - v(xdut.xcore.xdb1_bp))
+  let rb = rb + abs(v(xdut.xcore.en_d2_b) - v(xdut.xcore.xdb2_bp))
+  let rb = rb + abs(v(xdut.xcore.en_p0_b) - v(xdut.xcore.xpb0_bp))
+  let rb = rb + abs(v(xdut.xcore.en_p1_b) - v(xdut.xcore.xpb1_bp))
+  let rb = rb/rb_nom
   let vdrop = v(vdd_pa) - v(xdut.drain)
   meas tran q_choke AVG ichoke from=300n to=400n
   meas tran q_ipa   AVG ipa    from=300n to=400n

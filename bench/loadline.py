@@ -38,11 +38,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|interrupted due to err
 
 CORE_CARD = re.compile(r"^\s*\.subckt\s+dievra_core\s", re.IGNORECASE | re.MULTILINE)
 
-# Codes are those of the drive calibration; the search covers every code
-RANGES = {
-    "hi": {"seg_en1": 1, "dbank": 4, "pbank": 1},
-    "lo": {"seg_en1": 0, "dbank": 4, "pbank": 2},
-}
+RANGES = {"hi": {"seg_en1": 1}, "lo": {"seg_en1": 0}}
 
 
 class BenchError(Exception):
@@ -55,6 +51,28 @@ class Trial:
     pbank: int
     amp: float
     line: object = None
+
+
+# ----------------------------------------------------------------------------
+# Sequencer codes
+# ----------------------------------------------------------------------------
+
+def sequencer_codes(path=ROOT / "build" / "ctrl" / "codes.inc"):
+    """(dbank, pbank) of each range, as the sequencer applies them."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    values = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\d+)\s*$", text, re.MULTILINE))
+    codes = {}
+    for name in RANGES:
+        try:
+            codes[name] = (int(values[f"dbank_{name}"]), int(values[f"pbank_{name}"]))
+        except KeyError as missing:
+            raise BenchError(f"{path}: no {missing.args[0]}") from None
+        if not (0 <= codes[name][0] < 1 << DBANK_BITS and 0 <= codes[name][1] < 1 << PBANK_BITS):
+            raise BenchError(f"{path}: {name} codes {codes[name]} lie outside the banks")
+    return codes
 
 
 # ----------------------------------------------------------------------------
@@ -245,12 +263,13 @@ def resistance_error(line):
     return abs(line.r_ohm - target) / target
 
 
-def drive_for_swing(folder, name, freq):
+def drive_for_swing(folder, name, freq, codes):
     plan = RANGES[name]
+    dbank, pbank = codes
 
     def swing_at(step, amp):
         line = simulate(folder, f"{name}_drive{step}", plan["seg_en1"],
-                        [Trial(plan["dbank"], plan["pbank"], amp)], freq)[0].line
+                        [Trial(dbank, pbank, amp)], freq)[0].line
         return line, (line.imax - line.imin) / 2
 
     # Small-signal gain first, then steps towards the swing of the quiescent current
@@ -274,11 +293,11 @@ def drive_for_swing(folder, name, freq):
     return best[1]
 
 
-def search_range(folder, name, freq):
+def search_range(folder, name, freq, codes):
     plan = RANGES[name]
     top_d = (1 << DBANK_BITS) - 1
     top_p = (1 << PBANK_BITS) - 1
-    amp = drive_for_swing(folder, name, freq)
+    amp = drive_for_swing(folder, name, freq, codes)
 
     trials = [Trial(dbank, pbank, amp) for pbank in range(top_p + 1) for dbank in range(top_d + 1)]
     simulate(folder, f"{name}_grid", plan["seg_en1"], trials, freq)
@@ -289,7 +308,32 @@ def search_range(folder, name, freq):
     best = min(closed, key=lambda trial: resistance_error(trial.line))
 
     room = min(best.dbank, top_d - best.dbank, best.pbank, top_p - best.pbank)
-    return best, room, len(trials)
+    return best, room, len(trials), {}
+
+
+def neighbour_trials(codes, amp):
+    """The sequencer's codes first, then each one-LSB neighbour inside the banks."""
+    dbank, pbank = codes
+    steps = {"dbank_down": (-1, 0), "dbank_up": (1, 0), "pbank_down": (0, -1), "pbank_up": (0, 1)}
+    trials = {"chosen": Trial(dbank, pbank, amp)}
+    for label, (step_d, step_p) in steps.items():
+        if 0 <= dbank + step_d < 1 << DBANK_BITS and 0 <= pbank + step_p < 1 << PBANK_BITS:
+            trials[label] = Trial(dbank + step_d, pbank + step_p, amp)
+    return trials
+
+
+def check_range(folder, name, freq, codes):
+    # The line at the sequencer's codes and at their neighbours, on the drive
+    # that swings the current at those codes
+    top_d = (1 << DBANK_BITS) - 1
+    top_p = (1 << PBANK_BITS) - 1
+    amp = drive_for_swing(folder, name, freq, codes)
+    trials = neighbour_trials(codes, amp)
+    simulate(folder, f"{name}_codes", RANGES[name]["seg_en1"], list(trials.values()), freq)
+
+    chosen = trials.pop("chosen")
+    room = min(chosen.dbank, top_d - chosen.dbank, chosen.pbank, top_p - chosen.pbank)
+    return chosen, room, len(trials) + 1, {label: trial.line.loop for label, trial in trials.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -312,18 +356,21 @@ def main():
         print(f"loadline: {missing.args[0]} is not set; run through signoff sim", file=sys.stderr)
         return 2
 
+    search = "--search" in sys.argv[1:]
     try:
         freq = bench_frequency()
+        codes = sequencer_codes()
 
         # Both ranges at once, one ngspice run each
+        measure = search_range if search else check_range
         with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
-            jobs = {name: pool.submit(search_range, folder, name, freq) for name in RANGES}
+            jobs = {name: pool.submit(measure, folder, name, freq, codes[name]) for name in RANGES}
             results = {name: job.result() for name, job in jobs.items()}
     except BenchError as error:
         print(f"loadline: error: {error}", file=sys.stderr)
         return 1
 
-    for name, (best, room, runs) in results.items():
+    for name, (best, room, runs, neighbours) in results.items():
         line = best.line
         figures = {
             f"dbank_{name}":    best.dbank,
@@ -337,9 +384,11 @@ def main():
             f"drive_{name}_mv": best.amp * 1e3,
             f"runs_{name}":     runs,
         }
+        for label, loop in neighbours.items():
+            figures[f"loop_{name}_{label}"] = loop
         for key, value in figures.items():
-            print(f"{key:<14} = {value:.6g}")
-    print(f"{'code_room':<14} = {min(room for _, room, _ in results.values())}")
+            print(f"{key:<22} = {value:.6g}")
+    print(f"{'code_room':<22} = {min(room for _, room, _, _ in results.values())}")
     return 0
 
 

@@ -36,7 +36,7 @@ Xbias iref vbn vcas ipd en vdd vdd_pa 0 dievra_bias
 * Both segments and their choke
 Xsa drain rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86
 Xsb drain rfd vbn vcas enb enbb vdd_pa 0 dievra_segment nf1=96 nf2=72
-Xch vdd_pa drain dievra_coil l=30n
+Xch vdd_pa drain dievra_coil l=6n
 
 .csparam vdd_pa_run = {vdd_pa}
 

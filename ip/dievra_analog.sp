@@ -12,7 +12,11 @@ Xcore rf_in rf_out drain drain coil vbn vcas ipd bias_en seg_en0 seg_en1 dbank0
 + dbank1 dbank2 pbank0 pbank1 vdd vdd_pa vss dievra_core
 
 * Off-core coils
-Xchoke vdd_pa drain dievra_coil l=30n
+* The 6 nH choke takes up 0.71 pF at 2.44 GHz, which leaves the drain bank
+* codes on both sides of its setting around the drawn drain's own 0.75 pF.
+* Its shunt loss costs about 0.45 dB. Ls 5 nH with the port bank nearly off
+* gives both ranges about 108 ohm on the low-loss side of the pi.
+Xchoke vdd_pa drain dievra_coil l=6n
 Xls    coil rf_out  dievra_coil l=5n
 
 * Wire loads outside the drawn core, estimated

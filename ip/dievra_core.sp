@@ -23,25 +23,26 @@ Xls_p1 pbank1  en_p1 en_p1_b vdd vdd_pa vss dievra_shifter
 Xseg_a drain rfd vbn vcas en_sa en_sa_b vdd_pa vss dievra_segment nf1=114 nf2=86
 Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=96  nf2=72
 
-* Drain bank, binary steps of about 0.1 pF
-* Each switch's off capacitance is 0.24 of its MIM, which keeps the all-off
-* baseline near 0.16 pF at the cost of an on-section Q of about 12.
-Xdb0 dtune en_d0 en_d0_b vss dievra_capsw side=7.9  nfs=6
-Xdb1 dtune en_d1 en_d1_b vss dievra_capsw side=11.1 nfs=13
-Xdb2 dtune en_d2 en_d2_b vss dievra_capsw side=15.7 nfs=26
+* Drain bank, binary steps of about 0.055 pF
+* The output devices and their wiring hold 0.75 pF on their own, so the bank
+* only trims. Each switch's off capacitance is about 0.24 of its MIM, which
+* keeps the all-off baseline near 0.09 pF at an on-section Q of about 12.
+Xdb0 dtune en_d0 en_d0_b vss dievra_capsw side=5.9  nfs=4
+Xdb1 dtune en_d1 en_d1_b vss dievra_capsw side=8.3  nfs=7
+Xdb2 dtune en_d2 en_d2_b vss dievra_capsw side=11.7 nfs=14
 
 * DC block to the series coil
 XCblk dtune coil sky130_fd_pr__cap_mim_m3_1 W=70 L=70
-* Cblk: 10 pF, 6.5 ohm at 2.44 GHz; its bottom plate adds to the drain's shunt
-* C, so it is not made larger
+* Cblk: 10 pF, 6.5 ohm at 2.44 GHz; its top plate faces dtune, so the bottom
+* plate's 70 fF to the substrate loads the coil side, not the drain
 
 * Port bank
-Xpb0 rf_out en_p0 en_p0_b vss dievra_capsw side=16.4 nfs=44
-* pb0: 0.54 pF MIM, Coff 0.35 of it for an on-Q of 20; the 0.4 pF step
-* brackets the high range's line on the flat part of R against C
-Xpb1 rf_out en_p1 en_p1_b vss dievra_capsw side=36.1 nfs=151
-* pb1: 2.6 pF MIM for the low range; Coff at a quarter of it keeps the
-* on-Q near 14 while the off section adds 0.52 pF to the high range
+Xpb0 rf_out en_p0 en_p0_b vss dievra_capsw side=5.5 nfs=5
+* pb0: 0.06 pF, a trim of about 2 ohm; both ranges sit on the pi's low-loss
+* side, where every picofarad at the port costs resistance and loss
+Xpb1 rf_out en_p1 en_p1_b vss dievra_capsw side=7.75 nfs=6
+* pb1: 0.12 pF, a trim of about 5 ohm; Coff at a fifth of the MIM keeps the
+* off section near 0.02 pF, at an on-Q of about 11
 
 * DC path at the port
 XRdc rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=9.2

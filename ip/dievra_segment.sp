@@ -12,8 +12,9 @@
 XM1 x    g1 vss vss sky130_fd_pr__nfet_01v8 W={2*nf1} L=0.15 nf={nf1}
 + ad={0.29*2*int((nf1+1)/2)} as={0.29*2*int((nf1+2)/2)}
 + pd={2*(2+0.29)*int((nf1+1)/2)} ps={2*(2+0.29)*int((nf1+2)/2)}
-* M1: 2 um fingers match the mirror's unit finger; 420 um in all keeps Vds1
-* near 0.15 V at 40 mA peak, ss_hot
+* M1: 2 um fingers match the mirror's unit finger; 420 um over both segments
+* stays saturated with the drain at the 0.5 V knee and twice the quiescent
+* current at ss_hot, where M2 leaves it about 9 mV of margin
 XM2 drain g2 x vss sky130_fd_pr__nfet_g5v0d10v5 W={8*nf2} L=0.5 nf={nf2}
 + ad={0.29*8*int((nf2+1)/2)} as={0.29*8*int((nf2+2)/2)}
 + pd={2*(8+0.29)*int((nf2+1)/2)} ps={2*(8+0.29)*int((nf2+2)/2)}

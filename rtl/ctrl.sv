@@ -3,10 +3,10 @@
 // ----------------------------------------------------------------------------
 
 module dievra_ctrl #(
-  parameter logic [2:0]  DBANK_HI   = 3'd0,
+  parameter logic [2:0]  DBANK_HI   = 3'd3,
   parameter logic [1:0]  PBANK_HI   = 2'd1,
-  parameter logic [2:0]  DBANK_LO   = 3'd0,
-  parameter logic [1:0]  PBANK_LO   = 2'd2,
+  parameter logic [2:0]  DBANK_LO   = 3'd3,
+  parameter logic [1:0]  PBANK_LO   = 2'd1,
   parameter int unsigned WAIT_CODES = 2,
   parameter int unsigned WAIT_BIAS  = 16,
   parameter int unsigned WAIT_SEG   = 4,

@@ -227,3 +227,56 @@ def test_deck_includes_schematic_core_without_drawn_core(tmp_path, monkeypatch):
 def test_deck_leaves_out_schematic_core_with_drawn_core(tmp_path, monkeypatch):
     deck = bench_deck(tmp_path, monkeypatch, "* extracted\n.subckt dievra_core rf_in rf_out\n.ends\n")
     assert "ip/dievra_core.sp" not in deck
+
+
+# ----------------------------------------------------------------------------
+# Sequencer codes and their neighbours
+# ----------------------------------------------------------------------------
+
+def bench_module():
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+    import loadline as bench
+    return bench
+
+
+def test_sequencer_codes_read_per_range():
+    bench = bench_module()
+    assert bench.sequencer_codes(CASES / "codes.inc") == {"hi": (5, 2), "lo": (0, 1)}
+
+
+def test_sequencer_codes_missing_range_fails(tmp_path):
+    bench = bench_module()
+    path = tmp_path / "codes.inc"
+    path.write_text(".param dbank_hi = 5\n.param pbank_hi = 2\n.param dbank_lo = 1\n")
+    with pytest.raises(bench.BenchError, match="pbank_lo"):
+        bench.sequencer_codes(path)
+
+
+def test_sequencer_codes_outside_bank_fail(tmp_path):
+    bench = bench_module()
+    path = tmp_path / "codes.inc"
+    path.write_text(".param dbank_hi = 8\n.param pbank_hi = 2\n.param dbank_lo = 1\n.param pbank_lo = 1\n")
+    with pytest.raises(bench.BenchError, match="outside"):
+        bench.sequencer_codes(path)
+
+
+def test_sequencer_codes_missing_file_fails(tmp_path):
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.sequencer_codes(tmp_path / "none.inc")
+
+
+def test_neighbours_inside_banks():
+    bench = bench_module()
+    trials = bench.neighbour_trials((5, 2), 0.1)
+    assert {label: (trial.dbank, trial.pbank) for label, trial in trials.items()} == {
+        "chosen": (5, 2), "dbank_down": (4, 2), "dbank_up": (6, 2), "pbank_down": (5, 1), "pbank_up": (5, 3)}
+
+
+def test_neighbours_at_bank_ends_dropped():
+    bench = bench_module()
+    low = bench.neighbour_trials((0, 0), 0.1)
+    high = bench.neighbour_trials((7, 3), 0.1)
+    assert set(low) == {"chosen", "dbank_up", "pbank_up"}
+    assert set(high) == {"chosen", "dbank_down", "pbank_down"}
