@@ -65,11 +65,10 @@ test: build
 
 loadline: build
 	python3 scripts/loadline_sweep.py --config bench/records.toml --bench loadline_search \
-	    --record doc/loadline.rst --corners tt ss_hot --edges 2.44G 2.48G
+	    --record doc/loadline.rst --corners tt ss_hot --edges 2.44G 2.48G --jobs 2
 
 network: build
-	python3 scripts/record.py --config bench/records.toml --record doc/network.rst \
-	    --benches network --corners tt ss_hot ff_cold --figures
+	python3 scripts/network_record.py --record doc/network.rst --corners tt ss_hot ff_cold
 
 sweep: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sweep.rst \

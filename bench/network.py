@@ -17,7 +17,7 @@ from loadline import (  # noqa: E402
     CORE_CARD, DBANK_BITS, FAILURE, PBANK_BITS, BenchError, sequencer_codes, split_analog)
 
 FREQS = (2.40e9, 2.44e9, 2.48e9)
-ROW = re.compile(r"^row (hi|lo) (\d) (\d) (\d) (\S+) (\S+) (\S+) (\S+) (\S+)$")
+ROW = re.compile(r"^row (hi|lo) (\d) (\d) (\d) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
 # ----------------------------------------------------------------------------
@@ -66,6 +66,7 @@ def deck_text():
         ".control",
         "set num_threads=1",
         "option noinit",
+        "let rdc_choke = @r.xdut.xchoke.rdc[resistance]",
     ]
     for name, seg_en1 in (("hi", 1), ("lo", 0)):
         lines.append(f"alter Vl_seg_en1 dc = {vdd * seg_en1:.4g}")
@@ -86,12 +87,15 @@ def deck_text():
                     "let pn = gn*mag(vt)^2/2",
                     "let pp = mag(v(rf_out))^2/100",
                     "let lossv = 10*log10(pn/pp)",
+                    "let ich = (vt - v(xdut.xchoke.m))/rdc_choke",
+                    "let pch = (real(vt)*real(ich) + imag(vt)*imag(ich))/2",
+                    "let lossx = 10*log10((pn - pch)/pp)",
                 ]
                 for index in range(len(FREQS)):
-                    for vector in ("gn", "bn", "bd", "lossv", "frequency"):
+                    for vector in ("gn", "bn", "bd", "lossv", "lossx", "frequency"):
                         lines.append(f"let {vector}_at = {vector}[{index}]")
                     lines.append(f"echo row {name} {pbank} {dbank} {index} $&gn_at $&bn_at"
-                                 f" $&bd_at $&lossv_at $&frequency_at")
+                                 f" $&bd_at $&lossv_at $&lossx_at $&frequency_at")
                 lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -119,8 +123,8 @@ def parse_rows(output):
         match = ROW.match(line.strip())
         if match:
             name, pbank, dbank, index = match.group(1), *map(int, match.group(2, 3, 4))
-            gn, bn, bd, loss, freq = map(float, match.group(5, 6, 7, 8, 9))
-            rows[(name, pbank, dbank, index)] = (gn, bn, bd, loss, freq)
+            gn, bn, bd, loss, series, freq = map(float, match.group(5, 6, 7, 8, 9, 10))
+            rows[(name, pbank, dbank, index)] = (gn, bn, bd, loss, series, freq)
     expected = 2 * (1 << PBANK_BITS) * (1 << DBANK_BITS) * len(FREQS)
     if len(rows) != expected:
         raise BenchError(f"{len(rows)} of {expected} admittance rows read")
@@ -158,12 +162,14 @@ def main():
     for name, (dbank, pbank) in chosen.items():
         for index, freq in enumerate(FREQS):
             tag = f"{name}_{freq / 1e7:.0f}"
-            gn, bn, bd, loss, _ = rows[(name, pbank, dbank, index)]
+            gn, bn, bd, loss, series, _ = rows[(name, pbank, dbank, index)]
             print(f"{'r_' + tag + '_ohm':<18} = {1 / gn:.5g}")
             print(f"{'loss_' + tag + '_db':<18} = {loss:.4g}")
+            print(f"{'loss_nochoke_' + tag + '_db':<18} = {series:.4g}")
+            print(f"{'c_dev_' + tag + '_ff':<18} = {bd / (2 * 3.141592653589793 * FREQS[index]) * 1e15:.4g}")
             print(f"{'tune_' + tag:<18} = {tuning_code(rows, name, pbank, index):.3g}")
         for code in range(1 << PBANK_BITS):
-            gn, _, _, loss, _ = rows[(name, code, dbank, 1)]
+            gn, _, _, loss, _, _ = rows[(name, code, dbank, 1)]
             print(f"{'r_' + name + '_p' + str(code) + '_ohm':<18} = {1 / gn:.5g}")
             print(f"{'loss_' + name + '_p' + str(code) + '_db':<18} = {loss:.4g}")
             print(f"{'tune_' + name + '_p' + str(code):<18} = {tuning_code(rows, name, code, 1):.3g}")

@@ -371,6 +371,44 @@ that lists the same cells, unless a note says otherwise.
    pre-driver (degeneration, a DC-blocked Rf with its own gate bias, or a
    tuned load), which was not tried.
 
+3.16 Low range on the lossy side of the pi network
+   With the 2.6 pF low-range port section, the 5 nH coil carried about 2.5
+   times the load current, and the network bench (``make network``, tt,
+   2.44 GHz, extracted core, previous banks) gave 175 ohm at 3.85 dB of loss
+   in the low range and 96 ohm at 1.63 dB in the high range. The port bank
+   was cut to two trim sections of 0.06 and 0.12 pF, so both ranges sit near
+   the bank's all-off end, on the side of the resistance minimum where the
+   coil current stays near the load current. The same bench now gives
+   108 ohm at 1.33 dB (network and choke together) at the sequencer's port
+   code in both ranges. The low range's P1dB at ss_hot, 2.48 GHz rose from
+   3.61 to about 5.9 dBm (scratch runs at drain codes 1 and 2).
+
+3.17 Drawn drain with no room left for the bank
+   The network bench splits the drain node's admittance into the devices'
+   part and the network's part. The M2 drains and their drawn wiring alone
+   hold 0.75 pF at tt (0.74 to 0.76 pF over the corners), more than the
+   0.57 to 0.72 pF that the pi network with a 30 nH choke takes. A 10 nH choke
+   with drain steps of 0.07 pF still left the low range 0.08 pF over its
+   need at drain code 0. The choke is now 6 nH, which takes up 0.71 pF, and
+   the drain steps are 0.055 pF with 0.09 pF of off capacitance in all. The
+   loadline search on the extracted core (tt, 2.44 GHz) now closes the
+   intrinsic loop at drain code 4 for every port code in both ranges (loop
+   area 0.002 to 0.024 there, against 0.03 to 0.27 at the other codes). The
+   6 nH choke's shunt loss (920 ohm) costs about 0.45 dB in the ranges'
+   108 ohm, counted in the figures above.
+
+3.18 The high range preferred the port section off
+   The first re-plan kept a 0.6 pF port section on in the high range (83 ohm,
+   Ls 4.7 nH). At ss_hot, 2.48 GHz it gave 8.85 dBm of P1dB at its best drain
+   code, against 9.32 dBm with the section off (97 ohm), scratch runs on the
+   extracted core. At P1dB the drain swung only from 1.0 to 3.8 V, so the
+   stage compresses on M1's transconductance before the drain reaches the
+   knee, and below about 100 ohm the line is current-limited. The Cripps
+   target of the loadline bench, (vdc - 0.8 V) / idc, is about 76 ohm in the
+   high range, below every resistance that gives the most power. Ls went to
+   5 nH and the port section to a 0.12 pF trim, which gave 9.41 dBm at ss_hot,
+   2.48 GHz with Ls 5 nH and the 7.5 nH choke then in use.
+
 4. Layout
 ---------
 

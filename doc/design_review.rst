@@ -7,7 +7,10 @@ cases. The first cut was then read against its netlists and sign-off logs
 (section 3), and the architecture changes that closed the corners were
 reviewed from the requirements and the changed plan alone (section 4). The
 plan's model, logic verification, flow and planted faults were reviewed the
-same way once they were written (section 5). The table below keeps each finding with its failing case, its
+same way once they were written (section 5). The drawn design was read
+against its netlists, records and a clean-clone sign-off run (section 6), and
+the change of the output network that followed was reviewed from the
+requirements and the changed plan alone (section 7). The table below keeps each finding with its failing case, its
 severity, the fix taken or the reason for none, and the test or run of the
 project that covers it. Rows named in the last column are rows of
 ``signoff run signoff/dievra.toml``.
@@ -409,3 +412,159 @@ Figures in the last two columns come from the runs named there.
      - rows seq_ready_wait_lo, logic_bench; [[fault]]
        tests/faults/logic_range_latch.patch
 
+6. Review of the drawn design
+-----------------------------
+
+The built design was read against its netlists, benches and records, and
+the output network was computed by hand, with the figures of a clean-clone
+sign-off run. The findings below were fixed in the plan's loadline and
+run-time budgets before the network and the drain were changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - The low range ran on the lossy side of the pi network: its 2.6 pF port
+       section gave 160 to 180 ohm at about 3 dB of loss, while 0.15 to 0.6
+       pF give 101 to 128 ohm at 0.64 to 0.76 dB, and p1db_lo was 3.61 dBm at
+       ss_hot, 2.48 GHz.
+     - serious
+     - Both ranges sit near the all-off end of a port bank cut to 0.06 and
+       0.12 pF trim sections, with Ls 5 nH (design notes 3.16 and 3.18). The
+       network bench gives 98 to 108 ohm at 0.82 to 1.15 dB without the
+       choke's share over tt, ss_hot and ff_cold. p1db_lo is 5.77 dBm at
+       ss_hot, 2.48 GHz in a scratch run at the sequencer's codes.
+     - ``make network`` (doc/network.rst); rows p1db_lo and p1db_hi at every
+       corner and band edge; the transfer run at ss_hot, 2.48 GHz (design
+       notes 3.19)
+   * - E2
+     - The drawn drain had no tuning room: both ranges sat at drain code 0,
+       and on the extracted core the high range's loop did not close even
+       there. loadline_room passed only on the schematic core.
+     - serious
+     - The M2 drains and their wiring hold 0.75 pF alone. The choke is 6 nH,
+       which takes up 0.71 pF, and the drain steps are 0.055 pF (design note
+       3.17). On the extracted core at tt, 2.44 GHz the intrinsic loop closes
+       at drain code 4 for every port code in both ranges. The loadline bench
+       now runs the drawn core at the sequencer's codes and their one-LSB
+       neighbours.
+     - row loadline_room (drawn core, tt); ``make loadline``
+       (doc/loadline.rst)
+   * - E3
+     - The P1dB rows see no wiring resistance, and the one run with it
+       counted Magic's 185 ohm diffusion contacts on top of the source and
+       drain resistance held in the transistor models.
+     - serious
+     - The contacts were settled by a run of one M1 finger
+       (doc/layout_notes.rst, section 3). The P1dB rows with the wiring
+       resistance are judged in the next stage of the plan; the runs at
+       ss_hot, 2.48 GHz are recorded in design note 3.20.
+     - pending item wire_resistance; design note 3.20
+   * - E4
+     - Device stress was checked at one node into 50 ohm only; the off
+       segment's M2 gate sits at 0 V while the drain peaks near 4.2 V at
+       ff_cold, more into a mismatched load.
+     - minor until measured
+     - A stress bench at ff_cold drives both ranges at P1dB plus 3 dB into a
+       2:1 load at four phases and prints the worst terminal voltages of each
+       device class (doc/stress.rst).
+     - bench stress; doc/stress.rst
+   * - E5
+     - The model's agreement rows compare the fit with the sweep that it was
+       fitted to (gain error about 1e-5 dB, P1dB error 0.15 dB).
+     - minor
+     - Not fixed yet. Agreement on held-out levels and the model's error at
+       the band edges belong to the next stage of the plan.
+     - pending item model_holdout
+
+7. Review of the output network change
+--------------------------------------
+
+The change of the series coil, choke and both banks was reviewed by
+calculation from the requirements and the changed plan alone (4.7 nH, a
+10 nH choke, drain steps of 0.07 pF and a 0.6 pF high-range port section),
+before it was built. The design that was built differs where runs on the
+extracted core overruled the plan (design notes 3.17 and 3.18), and the
+last column says where a finding's case was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - The 100 fF pad and 30 fF wire were counted twice in the transformed
+       resistance, so the plan's 100 and 84 ohm came out 6 to 8 ohm low and
+       the high-range drain code near 5 was about 4.
+     - minor
+     - The network bench gives the resistances from the drawn port, counted
+       once.
+     - ``make network`` (doc/network.rst)
+   * - N2
+     - The low range is current-limited, so each shunt loss costs about twice
+       its power share, and the on drain sections were not counted; the 5.1
+       dBm estimate became about 4.7 dBm.
+     - minor
+     - The low range's figure is taken from the P1dB bench, not from the
+       budget (5.77 dBm at ss_hot, 2.48 GHz in a scratch run at the
+       sequencer's codes).
+     - row p1db_lo at every corner and band edge
+   * - N3
+     - The bank switches miss the plan's on-section Q of 20 (pb1 about 11,
+       drain sections about 13).
+     - minor
+     - Not widened. A wider switch adds off capacitance, which the drain has
+       no room for and which costs the port's resistance. The on sections'
+       loss is inside the network bench's figures and the P1dB rows.
+     - ``make network``; rows p1db_hi and p1db_lo
+   * - N4
+     - Neither range had a code of room in the port bank: the low range's
+       neighbour above was the high range's setting and the reverse.
+     - minor
+     - The port bank is now two trim sections, so every code lies on the low-loss
+       side (98 to 108 ohm) and each range has a neighbour on each side.
+     - row loadline_room; ``make network``, section 3
+   * - N5
+     - One coil cannot reach both Cripps lines on the low-loss side with 0.13
+       pF fixed at rf_out: 139 ohm needs about 5.4 nH, whose minimum
+       resistance is about 105 ohm, above the high range's 76 ohm.
+     - minor
+     - The trade is stated in the datasheet. The high range's line turned out
+       current-limited below about 100 ohm (design note 3.18), so both ranges
+       take about 104 ohm.
+     - rows p1db_hi and p1db_lo; doc/datasheet.rst
+   * - N6
+     - The quiescent-power and PAE budgets used 20 mA while the stage runs 22
+       mA: 67.1 mW at tt against 70 mW, and PAE reaches 10% at about 8.05 dBm
+       at ss_hot.
+     - minor
+     - The dc bench gives 68.58 mW at tt, and pae_hi is judged beside p1db_hi
+       at every corner and band edge (12.7% at ss_hot, 2.48 GHz in a scratch
+       run).
+     - rows pdc_quiescent and pae_hi
+   * - N7
+     - CI took 364 CPU-minutes by its own table (418 by the rows' sum), about
+       twice its 200 CPU-minute budget, and would pass CI's 120-minute limit
+       on 2 cores.
+     - serious
+     - The chain, model and power-sweep benches were shortened, and the two-tone
+       check behind im3_agree runs as its own bench that no planted
+       fault reruns (design notes, section 2).
+     - the run time printed at the end of ``.ci/run``
+   * - N8
+     - The plan's rf_out swing of plus and minus 1.2 V does not follow from
+       its own drain swing, which gives about 1.45 V.
+     - minor
+     - The stress bench measures the port at P1dB plus 3 dB into the 2:1
+       load.
+     - bench stress; doc/stress.rst

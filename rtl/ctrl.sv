@@ -4,7 +4,7 @@
 
 module dievra_ctrl #(
   parameter logic [2:0]  DBANK_HI   = 3'd3,
-  parameter logic [1:0]  PBANK_HI   = 2'd1,
+  parameter logic [1:0]  PBANK_HI   = 2'd2,
   parameter logic [2:0]  DBANK_LO   = 3'd3,
   parameter logic [1:0]  PBANK_LO   = 2'd1,
   parameter int unsigned WAIT_CODES = 2,
