@@ -202,6 +202,28 @@ that lists the same cells, unless a note says otherwise.
    is not decided by the bench. The benches keep the default solver, which
    every recorded figure used.
 
+2.13 No pi in netlist expressions
+   The stress bench's first run stopped on "Undefined parameter [pi]" in the
+   values of its reactive loads, because netlist expressions under the kit's
+   compatibility mode know no pi. The load include names its own twopi.
+
+2.14 A minus sign read as a subtraction
+   The stress bench built its vector of signs with ``compose ... values 1 1
+   -1 1``, which the control language reads as 1 - 1, so the vector came out
+   one element short, every later figure took the wrong sign, and signoff
+   voided the run on ngspice's index warning. The signs are now set element
+   by element, and the worst figures of the high range are kept offset to
+   positive values while the low range runs.
+
+2.15 Port offset left by switching in the capacitive load
+   The stress bench first took its loads in the order 25 ohm, 100 ohm,
+   inductive, capacitive. Behind the capacitive load the port's only DC return
+   is Rdc (10 kohm), so the offset left at rf_out by the switch decayed over
+   about 100 ns. The port peak at that load moved from 1.58 to 1.64 V when the
+   first settling and the dwell went from 40 and 12 ns to 30 and 10 ns, while
+   every other figure held within 0.01 V (ff_cold, high range). The capacitive load now comes first, from the operating point, and
+   gives 1.51 V.
+
 3. Corners and the drawn core
 -----------------------------
 
@@ -370,6 +392,41 @@ that lists the same cells, unless a note says otherwise.
    is still missed. Closing the gap to the stiff drive needs a different
    pre-driver (degeneration, a DC-blocked Rf with its own gate bias, or a
    tuned load), which was not tried.
+
+3.16 Terminal resistance counted twice in the "rc" netlist
+   The kit's FET models hold about 51 ohm a side for one 2 um finger of M1
+   (the rdsw term and the subcircuit's default nrd and nrs), and Magic's "rc"
+   netlist adds 47 ohm a strip on top, 30.8 ohm of it in the six contacts,
+   and 90 to 118 ohm a finger a side when all 210 fingers conduct
+   (doc/layout_notes.rst, section 3.1). The 5 V devices carry the same two
+   terms. The sign-off's "rc" netlist therefore counts the terminal
+   resistance of every MOS device about twice, which is listed in
+   signoff/pending as a fault of the extraction for this design.
+   scripts/short_contacts.py joins every MOS source and drain node of the
+   "rc" netlist to its nearest wiring node. With that netlist in place of the
+   core in the pout decks of ``signoff sim`` run folders at ss_hot, 2.48 GHz,
+   with ``.options klu`` (scratch runs, 13.7 and 13.5 CPU-minutes), the high
+   range gives 7.84 dBm of P1dB and 22.75 dB of gain (7.42 dBm and 21.79 dB on
+   Magic's netlist as it stands, 8.69 dBm and 24.18 dB with capacitance only)
+   and the low range 2.52 dBm and 17.50 dB (2.16 dBm and 16.67 dB, 3.61 dBm
+   and 19.29 dB). The double count explains about a third of the loss of
+   P1dB to resistance, and the wiring left still takes the high range below
+   its 8 dBm row.
+
+3.17 Off segment's M2 within 2% of its gate rating
+   In the low range segment B is off and its M2 gate is held at 0 V by Pd2,
+   so the whole drain swing stands across its gate oxide at the drain. The
+   stress bench (doc/stress.rst, ff_cold, extracted core with capacitance
+   only, drive at P1dB plus 3 dB) gives 5.39 V of drain-to-gate voltage into
+   40 - j30 ohm and 5.06 to 5.12 V into 25 and 100 ohm, against the 5.5 V gate
+   rating of the 5 V device. Every other class stays below 90% of its
+   rating, the on segments' M2 at 3.31 V and the off bank switches at
+   4.73 V. Holding the off segment's M2 gate at a mid level, such as vcas
+   (2.0 to 2.2 V), while Pd1 keeps its M1 off would take about 2 V from that
+   figure, since the off M2 cannot conduct with its M1 off. Its cascode node
+   would then sit near vcas less M2's threshold, so the off M1's Vds must be
+   checked by the same bench. No change has been made in ip/ yet, and the row
+   stress_off_m2_vdg holds the figure at ff_cold.
 
 4. Layout
 ---------

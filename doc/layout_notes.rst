@@ -156,6 +156,88 @@ together now account for less than 0.1 dB. The aim of an "rc" gain within
 about 1 dB of the capacitance-only gain is not met, and cannot be met by
 routing alone.
 
+3.1 Terminal resistance of an M1 finger
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's FET models carry a source and drain resistance of their own, and
+the "rc" netlist adds Magic's diffusion, contacts and local interconnect of
+every strip on top. Both were measured for one finger of M1 as drawn (W 2 um,
+L 0.15 um, nfet_01v8).
+
+The model's share was taken from the triode resistance of one finger at
+Vds = 10 mV, tt, 27 C, with ``python3 scripts/model_rds.py``. The script
+writes its decks, the sign-off command's start-up lines and a copy of the
+kit's continuous FET models with rdsw at zero in all 48 bins of nfet_01v8 to a
+temporary folder outside the project and the kit. The deck runs once on the
+kit's model and once on the copy, each time with a second finger at
+nrd = nrs = 0. The table gives the figures, which come from the model.
+
+========================  ===========  ==========  ==========  ============  ==============
+Vgs                       Kit model    rdsw = 0    nrd = 0     rdsw term     rsh x nrd term
+========================  ===========  ==========  ==========  ============  ==============
+0.96 V (stage bias)       1364.3 ohm   1330.0 ohm  1296.0 ohm  34.3 ohm      68.3 ohm
+1.8 V (full drive)        392.6 ohm    360.0 ohm   324.6 ohm   32.7 ohm      68.0 ohm
+========================  ===========  ==========  ==========  ============  ==============
+
+The model holds two terms. The rdsw term (65.97 ohm um, rdsmod 0) gives 33 to
+34 ohm for the finger, about 17 ohm a side. The kit's subcircuit also sets
+nrd and nrs to 0.14/w squares by default and a sheet resistance of
+89.1 nf/w + 443.5 ohm (488 ohm for one 2 um finger), which adds 34 ohm a
+side. Every instance in ip/ and in the extracted netlists takes that default,
+so the model holds about 51 ohm a side. The stage bias of 0.96 V is the gate
+voltage at which one finger carries its 104 uA share of the 21.9 mA quiescent
+current at Vds = 0.5 V.
+
+Magic's share was solved from the "rc" netlist (``signoff extract
+signoff/core.toml dievra_core``) with ``python3 scripts/finger_resistance.py
+build/extracted/dievra_core.spice --device X19``, which solves the resistor
+network of a net in ngspice with the current fed into the finger's terminal.
+The drain side returns at the M2 sources of both cascode nodes and the source
+side at the vss pin. Each 2 um strip holds six licon cuts (0.17 um at
+0.34 um pitch), and at Magic's 185 ohm a contact they give 30.8 ohm a strip.
+The rest of a strip's figure is Magic's n-diffusion between the gate edge and
+the cuts (120 ohm a square), the local interconnect and the mcon cuts. Every
+inner strip is shared by two fingers, so a finger sees about twice its strip
+when all 210 fingers conduct. The table gives the figures of finger X19 of
+segment A, which come from the extracted layout.
+
+==========================================  ===========  ===========
+Figure                                      Drain        Source
+==========================================  ===========  ===========
+Six contacts of one strip, in parallel      30.8 ohm     30.8 ohm
+One finger alone                            47.7 ohm     47.2 ohm
+Each finger, all 210 at equal current       118.4 ohm    89.8 ohm
+Path of all 210 fingers                     0.56 ohm     0.43 ohm
+==========================================  ===========  ===========
+
+The SkyWater SKY130 PDK documentation (Device Details, section 1.8V NMOS FET)
+compares the model's outputs with the e-test figures of measured devices (a
+drive current of 3.51 mA at W/L 7/0.15 at tt) and does not state whether the
+model's source and drain resistance includes the contacts. The revision note
+of sky130_fd_pr__nfet_01v8 in the kit's continuous model library gives the
+instance's nrd and nrs as the distance from the middle of the contact to the
+gate. The model's own resistance therefore runs up to the contact, and the
+diffusion between the gate and the contact is counted both by the model and
+by Magic.
+
+With every finger conducting, Magic adds 90 to 118 ohm a side to the model's
+51 ohm, and with one finger alone 47 ohm, so the "rc" netlist roughly doubles
+or triples the terminal resistance of M1. The same holds for the 5 V devices,
+whose subcircuits carry rdsw and the same default nrd and nrs. The "rc"
+figures of the core are therefore not taken as they stand, and the item is
+listed in signoff/pending.
+
+As the own check, ``python3 scripts/short_contacts.py
+build/extracted/dievra_core.spice OUTPUT`` joins every MOS source and drain
+node of the "rc" netlist to the wiring node nearest to it and drops the
+resistors between them. Nodes that met only terminals go with their nearest
+terminal, a net's own name is kept, and the script fails if a net would come
+apart. On the present core it joins 1,760 terminals and drops 12,106
+resistors. The finger above then sees 0.15 ohm on its drain and 0.12 ohm on
+its source, and the paths of all 210 fingers fall to 0.017 and 0.027 ohm, the
+wiring alone. The P1dB figures of that netlist are given in the design notes,
+3.16.
+
 4. Failures met and their fixes
 -------------------------------
 
