@@ -14,8 +14,9 @@
 * Available input power, P1dB into 50 ohm plus 3 dB at ff_cold, 2.44 GHz.
 * pout_hi: P1dB 11.377 dBm at 26.13 dB small-signal gain, so -13.753 dBm in.
 * pout_lo: P1dB 7.459 dBm at 21.148 dB small-signal gain, so -12.689 dBm in.
-* Both from signoff sim signoff/dievra.toml pout_hi pout_lo --corner ff_cold
-* --at freq=2.44G --samples 0, extracted core (capacitance only).
+* Both from signoff sim signoff/dievra.toml pout_hi --corner ff_cold --at
+* freq=2.44G --samples 0, and the same for pout_lo, of 2026-12-24 on the
+* extracted core (capacitance only).
 .csparam pin_hi = -10.753
 .csparam pin_lo = -9.689
 
@@ -40,8 +41,8 @@ save v(xdut.xcore.en_p0) v(xdut.xcore.en_p1)
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* Every figure is kept as a worst maximum; the lowest bank drain voltage is
-* kept negated. Figures of the off segment stay at -9 in the high range.
+* Every figure is kept as a worst maximum, and the lowest bank drain voltage
+* is kept negated. Figures of the off segment stay at -9 in the high range.
 set names = ( m2_on_vds_v m2_on_vdg_v m2_on_vgs_v m2_off_vds_v m2_off_vdg_v m2_off_vgs_v m2_off_vsg_v m1_vds_v bank_vds_v bank_vdg_v bank_vgs_v bank_drain_min_v port_peak_v sp_off_vgs_v settle_drift_pct )
 let signs = vector(15)*0 + 1
 let signs[11] = -1
@@ -72,6 +73,7 @@ foreach range 0 1
     set tag = hi
   end
   alter @vrf[sin] = [ 0 $&vamp $&f0 ]
+
   * The capacitive load comes first, from the operating point, because the
   * port's only DC return behind it is the 10 kohm of Rdc and an offset left
   * by switching it in would take about 100 ns to decay.

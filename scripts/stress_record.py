@@ -60,7 +60,8 @@ def run(out):
     logs = sorted(Path(ROOT, out).glob("spec/stress/ff_cold*/run.log"))
     if len(logs) != 1:
         raise SystemExit(f"expected one run log under {out}, found {len(logs)}")
-    return " ".join(command), cpu, logs[0].read_text()
+    rows = re.findall(r"^row (.*)$", done.stdout, re.M)
+    return " ".join(command), cpu, logs[0].read_text(), rows
 
 
 def parse(log):
@@ -110,7 +111,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def record(command, cpu, figures, loads, sections, started):
+def record(command, cpu, figures, loads, sections, started, rows_judged=()):
     levels = drive()
     lines = ["Device stress into a 2:1 load", "==============================", ""]
     lines += paragraph(
@@ -146,6 +147,9 @@ def record(command, cpu, figures, loads, sections, started):
                      f"{share:.0f} %", state))
     lines += table(("Device class", "Terminals", "Worst", "Where", "Rating", "Share", "State"), rows)
     lines += [""]
+    for verdict in rows_judged:
+        lines += paragraph(f"The sign-off command judged the row {verdict}. It calls the run one "
+                           "on the schematic because the bias block and the coils are schematics.")
     citations = sorted({source.rsplit("section ", 1)[1] for *_, source in CLASSES})
     lines += paragraph(f"The ratings come from the sections {', '.join(citations[:-1])} and "
                        f"{citations[-1]} of the {DOCS}.")
@@ -194,11 +198,11 @@ def main():
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     if args.log:
-        command, cpu, log = f"run log {args.log}", 0.0, Path(args.log).read_text()
+        command, cpu, log, rows = f"run log {args.log}", 0.0, Path(args.log).read_text(), []
     else:
-        command, cpu, log = run(args.out)
+        command, cpu, log, rows = run(args.out)
     figures, loads, sections = parse(log)
-    text, near, over = record(command, cpu, figures, loads, sections, started)
+    text, near, over = record(command, cpu, figures, loads, sections, started, rows)
     Path(ROOT, args.record).write_text(text)
     print(f"wrote {args.record}: within 10% of rating {near or 'none'}, over {over or 'none'}")
 

@@ -97,6 +97,7 @@ logic_bench) and segment B's drain via stack left out (LVS of the core).
 | quiescent_current_mismatch | ≥ 20 mA | | | | 20.68 | tt sample 6 | met |
 | p1db_lo_mismatch | ≥ 4 dBm | | | | 5.38 | tt 2.48G sample 6 | met |
 | cascode_node | ≤ 1.8 V | | | 1.14 | 1.22 | ff_cold | met |
+| stress_off_m2_vdg | ≤ 5.5 V | | | | 5.39 | ff_cold, low range, 40 - j30 ohm | met |
 | choke_drop | ≤ 50 mV | | | 32.8 | 34.6 | ff_cold | met |
 | predriver_match | ≤ -10 dB | | | -21.7 | -13.9 | ff_cold | met |
 | bias_power | ≤ 1 mW | | | 0.786 | 0.952 | ff_cold | met |
@@ -126,8 +127,17 @@ saturation voltage there.
 Every transistor row above sees the core extracted with capacitance only.
 Scratch runs of the P1dB decks on the core extracted with wire resistance
 (ss_hot, 2.48 GHz, KLU solver) give 7.42 dBm in the high range, below its
-8 dBm row, and 2.16 dBm in the low range (design notes 3.13). That loss is an
-open item of `signoff/pending`.
+8 dBm row, and 2.16 dBm in the low range (design notes 3.13). Magic's netlist
+adds every MOS terminal's contacts to the resistance that the kit's models
+already hold, and with those contacts shorted by `scripts/short_contacts.py`
+the same runs give 7.84 and 2.52 dBm (design notes 3.16). Both are open items
+of `signoff/pending`.
+
+The row stress_off_m2_vdg comes from the stress bench at ff_cold
+(`doc/stress.rst`, made by `python3 scripts/stress_record.py`): into a 2:1 load
+at four phases with the drive at P1dB plus 3 dB, the off segment's M2 in the
+low range reaches 5.39 V from drain to gate against the 5.5 V rating of the
+5 V device (design notes 3.17).
 
 The loadline bench (row loadline_room) runs the schematic core; its search
 over corners and band edges is recorded in `doc/loadline.rst`. One run on the
