@@ -222,10 +222,11 @@ by Magic.
 
 With every finger conducting, Magic adds 90 to 118 ohm a side to the model's
 51 ohm, and with one finger alone 47 ohm, so the "rc" netlist roughly doubles
-or triples the terminal resistance of M1. The same holds for the 5 V devices,
-whose subcircuits carry rdsw and the same default nrd and nrs. The "rc"
-figures of the core are therefore not taken as they stand, and the item is
-listed in signoff/pending.
+or triples the terminal resistance of M1. The subcircuits of the 5 V devices
+carry an rdsw term and the same default nrd and nrs, so their terminals are
+counted twice in the same way, although their figures were not measured. The
+"rc" figures of the core are therefore not taken as they stand, and the item
+is listed in signoff/pending.
 
 As the own check, ``python3 scripts/short_contacts.py
 build/extracted/dievra_core.spice OUTPUT`` joins every MOS source and drain
