@@ -12,13 +12,13 @@
 .include $ROOT/bench/stress_load.inc
 
 * Available input power, P1dB into 50 ohm plus 3 dB at ff_cold, 2.44 GHz.
-* pout_hi: P1dB 11.377 dBm at 26.13 dB small-signal gain, so -13.753 dBm in.
-* pout_lo: P1dB 7.459 dBm at 21.148 dB small-signal gain, so -12.689 dBm in.
+* pout_hi: P1dB 11.824 dBm at 26.607 dB small-signal gain, so -13.783 dBm in.
+* pout_lo: P1dB 8.687 dBm at 22.008 dB small-signal gain, so -12.321 dBm in.
 * Both from signoff sim signoff/dievra.toml pout_hi --corner ff_cold --at
-* freq=2.44G --samples 0, and the same for pout_lo, of 2026-12-24 on the
-* extracted core (capacitance only).
-.csparam pin_hi = -10.753
-.csparam pin_lo = -9.689
+* freq=2.44G --samples 0, and the same for pout_lo, of 2026-12-24 04:27 UTC on
+* the extracted core (capacitance only) at the sequencer's codes.
+.csparam pin_hi = -10.783
+.csparam pin_lo = -9.321
 
 .csparam f0 = {freq}
 .csparam settle = 30n
