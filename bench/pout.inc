@@ -21,7 +21,9 @@ save v(rf_out) v(vdd) i(vdd) v(vdd_pa) i(vpa) v(xdut.drain) v(xdut.xcore.xseg_a_
 * One transient steps the drive up, level by level. The run stops at the end
 * of each level, takes the fundamental and the supply power over its last
 * four periods, raises the drive and resumes, so each level settles from the
-* state of the one below and not from the operating point.
+* state of the one below and not from the operating point. The first level
+* sets the small-signal gain, and the 1 dB steps start at ramp_from, 1.7 dB
+* below the lowest input P1dB of the recorded sweep (-16.3 dBm, ss_cold).
 let period = 1/f0
 let step   = period/32
 let points = vector(40)
@@ -34,6 +36,7 @@ let p1db = 0
 let pae = 0
 let found = 0
 let level = -36
+let ramp_from = -18
 let vamp = sqrt(8*50*1e-3*10^(level/10))
 alter @vrf[sin] = [ 0 $&vamp $&f0 ]
 let tnext = settle + 4*period
@@ -81,8 +84,8 @@ while level < 10
     break
   end
   let count = count + 1
-  if level < -20
-    let level = level + 8
+  if level < ramp_from
+    let level = ramp_from
   else
     let level = level + 1
   end

@@ -8,7 +8,7 @@
 .param d0 = {dbank_lo0} d1 = {dbank_lo1} d2 = {dbank_lo2}
 .param p0 = {pbank_lo0} p1 = {pbank_lo1}
 .param freq = 2.44G
-.param settle = 60n
+.param settle = 40n
 .param dwell = 20n
 .param vrf_amp = 1m
 .include $ROOT/bench/pout.inc

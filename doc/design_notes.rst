@@ -202,6 +202,20 @@ that lists the same cells, unless a note says otherwise.
    is not decided by the bench. The benches keep the default solver, which
    every recorded figure used.
 
+2.13 P1dB sweep levels far below compression
+   The P1dB sweep stepped the drive from -36 dBm by 8 dB to -20 dBm and then
+   by 1 dB, after 60 ns of first settling. It now jumps from -36 to -18 dBm,
+   then steps by 1 dB, and settles for 40 ns first, which cuts the high
+   range's transient at tt, 2.44 GHz from 235 to 150 ns. Against the old
+   schedule P1dB moved by 0.007 dB (high range, tt, 2.44 GHz), 0.017 dB (low
+   range, tt, 2.44 GHz) and -0.001 dB (low range, ss_cold, 2.48 GHz, where
+   the input P1dB is lowest). A first try with the 1 dB steps from -19 dBm
+   moved the high range's P1dB by 0.041 dB (10.177 against 10.136 dBm). The
+   compressed point at -14 dBm lay 0.01 to 0.02 dB below the 1 dB line, and
+   there 0.01 dB of its gain moves the interpolated P1dB by about 0.03 dB, so
+   the bench decides P1dB to about 0.04 dB whatever its schedule. All runs
+   were ``signoff sim`` on the extracted core.
+
 3. Corners and the drawn core
 -----------------------------
 

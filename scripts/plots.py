@@ -36,6 +36,8 @@ IM3_FILE   = ROOT / "build" / "model" / "im3_sweep.csv"
 IM3_HEADER = ["range", "pout_tone_dbm", "im3_40mhz_dbc", "im3_1mhz_dbc"]
 RANGES     = ("hi", "lo")
 BAND_GHZ   = (2.40, 2.48)
+FIRST_DBM  = -36                # input levels of bench/pout.inc
+RAMP_DBM   = -18
 PLOTS      = ("pout", "pae", "sparams", "stability", "im3", "loadline")
 
 SIZE_IN    = (6.0, 4.0)
@@ -125,15 +127,18 @@ def parse_pout_log(text, source="log"):
 
 
 def check_sweep(sweep, source):
-    # The deck steps the drive by 8 dB, then by 1 dB from -20 dBm, and stops at
-    # the first point 1 dB below the first point's gain, so a lost line shows
-    # as a step of another size or a sweep that ends uncompressed.
-    steps = np.diff(sweep.pin)
-    for index, step in enumerate(steps):
-        wanted = 8.0 if sweep.pin[index] < -20 else 1.0
-        if abs(step - wanted) > 1e-6:
+    # The deck starts at -36 dBm, jumps to -18 dBm, steps by 1 dB from there
+    # and stops at the first point 1 dB below the first point's gain, so a
+    # lost line shows as a step of another size or a sweep that ends
+    # uncompressed.
+    if sweep.pin[0] != FIRST_DBM:
+        raise PlotError(f"{source}: first point at {sweep.pin[0]:g} dBm, {FIRST_DBM:g} dBm "
+                        "expected; a point line is missing")
+    for index in range(sweep.pin.size - 1):
+        wanted = RAMP_DBM if index == 0 else sweep.pin[index] + 1.0
+        if abs(sweep.pin[index + 1] - wanted) > 1e-6:
             raise PlotError(f"{source}: input steps from {sweep.pin[index]:g} to "
-                            f"{sweep.pin[index + 1]:g} dBm, {wanted:g} dB expected; "
+                            f"{sweep.pin[index + 1]:g} dBm, {wanted:g} dBm expected; "
                             "a point line is missing")
     if abs(sweep.gain[0] - sweep.figures["gain_ss_db"]) > 1e-3:
         raise PlotError(f"{source}: first point's gain {sweep.gain[0]:g} dB is not "

@@ -13,21 +13,18 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-# Power sweep of pout_hi at tt, 2.48 GHz, extracted core, cut to its points and figures
+# Power sweep of pout_hi at tt, 2.44 GHz, extracted core, cut to its points and figures
 POUT_LOG = """\
-point -36 dBm in, -10.8159 dBm out, gain 25.1841 dB, supply 68.5798 mW, phase -172.47 deg
-point -28 dBm in, -2.84392 dBm out, gain 25.1561 dB, supply 68.6494 mW, phase -172.639 deg
-point -20 dBm in, 4.95905 dBm out, gain 24.9591 dB, supply 69.0983 mW, phase -173.346 deg
-point -19 dBm in, 5.89754 dBm out, gain 24.8975 dB, supply 69.3145 mW, phase -173.556 deg
-point -18 dBm in, 6.81673 dBm out, gain 24.8167 dB, supply 69.5448 mW, phase -173.82 deg
-point -17 dBm in, 7.70355 dBm out, gain 24.7035 dB, supply 69.7676 mW, phase -174.186 deg
-point -16 dBm in, 8.57177 dBm out, gain 24.5718 dB, supply 70.1143 mW, phase -174.871 deg
-point -15 dBm in, 9.37736 dBm out, gain 24.3774 dB, supply 70.4745 mW, phase -175.912 deg
-point -14 dBm in, 10.1142 dBm out, gain 24.1142 dB, supply 70.8733 mW, phase -177.303 deg
-gain_ss_db = 25.1841
-p1db_dbm = 9.91869
-pae_pct = 13.8158
-pdc_p1db_mw = 70.7674
+point -36 dBm in, -10.7822 dBm out, gain 25.2178 dB, supply 68.5775 mW, phase -167.638 deg
+point -18 dBm in, 6.85886 dBm out, gain 24.8589 dB, supply 69.4262 mW, phase -168.859 deg
+point -17 dBm in, 7.75058 dBm out, gain 24.7506 dB, supply 69.7744 mW, phase -169.24 deg
+point -16 dBm in, 8.6298 dBm out, gain 24.6298 dB, supply 70.1297 mW, phase -169.853 deg
+point -15 dBm in, 9.44872 dBm out, gain 24.4487 dB, supply 70.5749 mW, phase -170.713 deg
+point -14 dBm in, 10.1992 dBm out, gain 24.1992 dB, supply 70.9809 mW, phase -172.068 deg
+gain_ss_db = 25.2178
+p1db_dbm = 10.1435
+pae_pct = 14.5124
+pdc_p1db_mw = 70.9508
 """
 
 SPARAM_HEADER = " frequency s11_db s21_db k delta"
@@ -56,16 +53,16 @@ def drop(text, start):
 
 def test_good_sweep_parses():
     sweep = plots.parse_pout_log(POUT_LOG)
-    assert len(sweep.pin) == 9
-    assert sweep.pin[0] == -36 and sweep.pout[-1] == pytest.approx(10.1142)
-    assert sweep.supply_mw[3] == pytest.approx(69.3145)
-    assert sweep.figures["p1db_dbm"] == pytest.approx(9.91869)
+    assert len(sweep.pin) == 6
+    assert sweep.pin[0] == -36 and sweep.pout[-1] == pytest.approx(10.1992)
+    assert sweep.supply_mw[3] == pytest.approx(70.1297)
+    assert sweep.figures["p1db_dbm"] == pytest.approx(10.1435)
     assert sweep.compressed
 
 
 def test_pae_per_point():
     sweep = plots.parse_pout_log(POUT_LOG)
-    expected = 100 * (10 ** (10.1142 / 10) - 10 ** (-14 / 10)) / 70.8733
+    expected = 100 * (10 ** (10.1992 / 10) - 10 ** (-14 / 10)) / 70.9809
     assert sweep.pae_pct()[-1] == pytest.approx(expected, rel=1e-9)
 
     # The deck's PAE at P1dB lies between the two points around it
@@ -73,14 +70,14 @@ def test_pae_per_point():
 
 
 def test_garbled_point_line_fails():
-    text = POUT_LOG.replace("point -17 dBm in, 7.70355 dBm out",
-                            "point -17 dBm in, 7.70x55 dBm out")
+    text = POUT_LOG.replace("point -17 dBm in, 7.75058 dBm out",
+                            "point -17 dBm in, 7.75x58 dBm out")
     with pytest.raises(plots.PlotError, match="garbled point line"):
         plots.parse_pout_log(text)
 
 
 def test_point_line_without_supply_fails():
-    text = POUT_LOG.replace(", supply 69.7676 mW, phase -174.186 deg", "")
+    text = POUT_LOG.replace(", supply 69.7744 mW, phase -169.24 deg", "")
     with pytest.raises(plots.PlotError, match="garbled point line"):
         plots.parse_pout_log(text)
 
