@@ -51,12 +51,9 @@ STEP_SKIP    = 8                # periods of network settling after the edge
 
 RANGES = {"hi": 1, "lo": 0}
 
-# Two-tone runs; the transistor run records two periods of the 20 MHz grid
-# that the tones and their third-order products lie on
+# Two-tone runs of the model
 TONE_OUT_DBM = 0.0
 TONE_SPACING = 40e6
-TWO_TONE_SETTLE_S = 150e-9
-TWO_TONE_RECORD_S = 100e-9
 SPACINGS = {"im3_dbc": 40e6, "im3_1mhz_dbc": 1e6}
 TONE_STEPS_DB = list(range(-2, 13))
 
@@ -109,13 +106,6 @@ def stepped_source():
         f"Vamp amp 0 pwl({pwl})",
         f"Brf  src 0 v = v(amp)*sin(2*pi*{FREQ:.6g}*time)",
     ], stop
-
-
-def two_tone_source(tone_emf):
-    lines = ["* Two tones, 50 ohm source"]
-    lines.append(f"Vrf1 src mid sin(0 {tone_emf:.6g} {FREQ - TONE_SPACING / 2:.6g})")
-    lines.append(f"Vrf2 mid 0 sin(0 {tone_emf:.6g} {FREQ + TONE_SPACING / 2:.6g})")
-    return lines, TWO_TONE_SETTLE_S + TWO_TONE_RECORD_S
 
 
 def deck_text(title, range_name, source, stop, waveform):
@@ -279,6 +269,16 @@ def write_params(path, results, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
+def read_params(path):
+    values = {"hi": {}, "lo": {}}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        range_name, key, value = line.split()
+        values[range_name][key] = float(value)
+    return values
+
+
 # ----------------------------------------------------------------------------
 # Model runs in Icarus
 # ----------------------------------------------------------------------------
@@ -369,19 +369,6 @@ def im3_at_output(runner, gain, tau_s, spacing):
     return float(np.interp(TONE_OUT_DBM, tone_dbm, products)), float(10.0 ** (level / 20.0))
 
 
-def transistor_two_tone(time, value):
-    """Output power a tone (dBm) and IM3 (dBc) of the transistor run, from
-    the phasors of the tones and products over the record."""
-    start = TWO_TONE_SETTLE_S
-    stop = start + TWO_TONE_RECORD_S
-    power = {}
-    for order in (-3, -1, 1, 3):
-        freq = FREQ + order * TONE_SPACING / 2.0
-        power[order] = abs(phasor(time, value, freq, start, stop)) ** 2 / 100.0
-    tone = (power[-1] + power[1]) / 2.0
-    return 10.0 * math.log10(tone / 1e-3), 10.0 * math.log10(max(power[-3], power[3]) / tone)
-
-
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -431,17 +418,8 @@ def main():
             figures[key] = value
 
     hi = results["hi"]
-    inputs = {}
     for key, spacing in SPACINGS.items():
-        figures[key], inputs[key] = im3_at_output(runner, hi["rapp"].gain, hi["step"].tau_s, spacing)
-
-    # Transistors at the model's input for 0 dBm a tone, 40 MHz apart
-    source, stop = two_tone_source(2.0 * inputs["im3_dbc"])
-    tone_dbm, im3_transistor = transistor_two_tone(
-        *simulate("two_tone_hi", "transistor two-tone", "hi", source, stop, folder))
-    figures["tone_transistor_dbm"] = tone_dbm
-    figures["im3_transistor_dbc"] = im3_transistor
-    figures["im3_err_db"] = abs(figures["im3_dbc"] - im3_transistor)
+        figures[key], _ = im3_at_output(runner, hi["rapp"].gain, hi["step"].tau_s, spacing)
 
     for name, result in results.items():
         print(f"{name}: gain {result['rapp'].gain:.4g} V/V, sat {result['rapp'].sat:.4g} V, "

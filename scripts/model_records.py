@@ -49,14 +49,14 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # Model bench at every corner
 # ----------------------------------------------------------------------------
 
-def run_bench(out, cores):
-    command = ["signoff", "sim", "signoff/dievra.toml", "model", "--corner", ",".join(CORNERS),
+def run_bench(out, cores, name="model"):
+    command = ["signoff", "sim", "signoff/dievra.toml", name, "--corner", ",".join(CORNERS),
                "--samples", "0", "--out", str(out), "-j", str(cores)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "signoff_sim.log").write_text(result.stdout + result.stderr)
     runs = {}
     for corner in CORNERS:
-        folder = out / "spec" / "model" / corner
+        folder = out / "spec" / name / corner
         log = folder / "command.log"
         params = folder / "params.txt"
         figures = {}
@@ -66,21 +66,12 @@ def run_bench(out, cores):
                 if match:
                     figures[match.group(1)] = float(match.group(2))
         failure = None
-        if not params.exists() or "im3_dbc" not in figures:
+        needed = "im3_dbc" if name == "model" else "im3_transistor_dbc"
+        if (name == "model" and not params.exists()) or needed not in figures:
             tail = log.read_text().strip().splitlines()[-1:] if log.exists() else ["no log"]
             failure = f"no result (exit {result.returncode}): {' '.join(tail)}"
         runs[corner] = {"folder": folder, "params": params, "figures": figures, "failure": failure}
     return " ".join(command), runs
-
-
-def read_params(path):
-    values = {"hi": {}, "lo": {}}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        range_name, key, value = line.split()
-        values[range_name][key] = float(value)
-    return values
 
 
 # ----------------------------------------------------------------------------
@@ -171,12 +162,24 @@ def main(argv=None):
             (ROOT / "model" / f"params_{corner}.txt").write_text(
                 f"# Copied by scripts/model_records.py from the model bench run at {corner}.\n" + text)
 
+    # Two-tone transistor runs against the parameters just committed
+    check_folder = out / "im3_check"
+    check_folder.mkdir(parents=True, exist_ok=True)
+    check_command, checks = run_bench(check_folder, arguments.cores, "im3_check")
+    command = f"{command}``, then ``{check_command}"
+    for corner, run in runs.items():
+        if run["failure"] is None:
+            if checks[corner]["failure"] is not None:
+                run["failure"] = f"im3_check {checks[corner]['failure']}"
+            else:
+                run["figures"]["im3_transistor_dbc"] = checks[corner]["figures"]["im3_transistor_dbc"]
+
     sweeps, bursts, failures = {}, {}, []
     for corner, run in runs.items():
         if run["failure"] is not None:
             failures.append(f"{corner}: {run['failure']}")
             continue
-        params = read_params(run["params"])
+        params = bench.read_params(run["params"])
         runner = bench.ModelRunner(run["folder"], run["params"])
         sweeps[corner] = {name: im3_sweep(runner, params, name) for name in ("hi", "lo")}
         label, tone_dbm, products = sweeps[corner]["hi"][0]
