@@ -124,7 +124,10 @@ let ppin = (vp0 gt half) + 2*(vp1 gt half)
 let codes_ok = (dpin eq dcode) & (ppin eq pcode) & ((vs1 gt half) eq rhi)
 
 * Bias and output-stage current settled between the idle window's ends
-let ichoke = (v(xdut.xanalog.xchoke.m) - v(xdut.xanalog.drain))/(0.05*30)
+* The current is read across the choke's DC resistor, whose value is taken
+* from the netlist so that it follows the choke's inductance.
+let rdc_choke = @r.xdut.xanalog.xchoke.rdc[resistance]
+let ichoke = (v(xdut.xanalog.xchoke.m) - v(xdut.xanalog.drain))/rdc_choke
 meas tran i_a FIND ichoke AT=$&t_idle0
 meas tran i_b FIND ichoke AT=$&t_late
 meas tran vcas_a FIND v(xdut.xanalog.vcas) AT=$&t_idle0

@@ -216,6 +216,45 @@ that lists the same cells, unless a note says otherwise.
    the bench decides P1dB to about 0.04 dB whatever its schedule. All runs
    were ``signoff sim`` on the extracted core.
 
+2.14 Idle-window step limits that were not kept
+   A profile of the high-range chain run at tt (``rusage`` in a scratch copy
+   of the sign-off deck, extracted core, with the 35 ps train below) counted
+   9,780 accepted time points and 31,634 Newton iterations in 512 s of
+   transient analysis, 323 s of it in device evaluation. The points fell 752
+   in reset, 284 before the enable, 2,978 from the enable to ready, 4,599 in
+   the 36 ns idle window, 798 between the window and the tone and 248 in the
+   tone. Three limits for the window were tried, and the train of note 3.11
+   stays as drawn.
+
+   A train of corners evenly 35 ps apart holds the step under about half the
+   gap, because ngspice restarts at a tenth of the gap after each breakpoint
+   and at most doubles its step. In a scratch deck of one RC it placed 4,900
+   points in 36 ns against 11,300 for the train of note 3.11, but the chain
+   run took 581 against 609 CPU seconds. A lossless 8 GHz tank kicked at the
+   start of the window kept 3.2% of its amplitude after 29 ns with it, 11%
+   with the train of note 3.11 and 99.99% with a fixed 17 ps step, because
+   each breakpoint is followed by a first-order step that damps the ring.
+
+   The triangle code model at 58.8 GHz, switched on for the window, places
+   breakpoints that do not restart the step, and held the step at exactly
+   17 ps with 2,100 points in 36 ns (the tank kept 61% at 8 GHz and 68% at
+   10 GHz). In the chain run it moved gain_db from 24.73 to 24.99 dB in the
+   sequenced IP and in its reference alike and took 738 CPU seconds, because
+   it also shortened the steps after the window (down to 3 ps near the clock
+   edges, and at most 45 in place of 74 ps in the tone, scratch deck).
+
+   Sine sources on an idle capacitor, which set the step through the
+   truncation error, gave steps of about a fifth of their period that
+   jumped to the 0.5 ns limit where the samples aliased, and a d_osc clock
+   through a dac_bridge placed about four points an edge, as many as a
+   train. The same triangle held at 2 GHz in windows around both clock edges,
+   with a 4 ns limit between them, gave 85 points a cycle in a scratch deck
+   of the clock alone against 74 with the 0.5 ns limit, so the sequence keeps
+   its 0.5 ns step throughout.
+
+   Note that the train of note 3.11 damps a 10 GHz ring to 4.7% in 29 ns, so
+   idle_mv can read a slowly growing oscillation low.
+
 3. Corners and the drawn core
 -----------------------------
 
