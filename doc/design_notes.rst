@@ -224,6 +224,59 @@ that lists the same cells, unless a note says otherwise.
    every other figure held within 0.01 V (ff_cold, high range). The capacitive load now comes first, from the operating point, and
    gives 1.51 V.
 
+2.16 P1dB sweep levels far below compression
+   The P1dB sweep stepped the drive from -36 dBm by 8 dB to -20 dBm and then
+   by 1 dB, after 60 ns of first settling. It now jumps from -36 to -18 dBm,
+   then steps by 1 dB, and settles for 40 ns first, which cuts the high
+   range's transient at tt, 2.44 GHz from 235 to 150 ns. Against the old
+   schedule P1dB moved by 0.007 dB (high range, tt, 2.44 GHz), 0.017 dB (low
+   range, tt, 2.44 GHz) and -0.001 dB (low range, ss_cold, 2.48 GHz, where
+   the input P1dB is lowest). A first try with the 1 dB steps from -19 dBm
+   moved the high range's P1dB by 0.041 dB (10.177 against 10.136 dBm). The
+   compressed point at -14 dBm lay 0.01 to 0.02 dB below the 1 dB line, and
+   there 0.01 dB of its gain moves the interpolated P1dB by about 0.03 dB, so
+   the bench decides P1dB to about 0.04 dB whatever its schedule. All runs
+   were ``signoff sim`` on the extracted core.
+
+2.17 Idle-window step limits that were not kept
+   A profile of the high-range chain run at tt (``rusage`` in a scratch copy
+   of the sign-off deck, extracted core, with the 35 ps train below) counted
+   9,780 accepted time points and 31,634 Newton iterations in 512 s of
+   transient analysis, 323 s of it in device evaluation. The points fell 752
+   in reset, 284 before the enable, 2,978 from the enable to ready, 4,599 in
+   the 36 ns idle window, 798 between the window and the tone and 248 in the
+   tone. Three limits for the window were tried, and the train of note 3.11
+   stays as drawn.
+
+   A train of corners evenly 35 ps apart holds the step under about half the
+   gap, because ngspice restarts at a tenth of the gap after each breakpoint
+   and at most doubles its step. In a scratch deck of one RC it placed 4,900
+   points in 36 ns against 11,300 for the train of note 3.11, but the chain
+   run took 581 against 609 CPU seconds. A lossless 8 GHz tank kicked at the
+   start of the window kept 3.2% of its amplitude after 29 ns with it, 11%
+   with the train of note 3.11 and 99.99% with a fixed 17 ps step, because
+   each breakpoint is followed by a first-order step that damps the ring.
+
+   The triangle code model at 58.8 GHz, switched on for the window, places
+   breakpoints that do not restart the step, and held the step at exactly
+   17 ps with 2,100 points in 36 ns (the tank kept 61% at 8 GHz and 68% at
+   10 GHz). In the chain run it moved gain_db from 24.73 to 24.99 dB in the
+   sequenced IP and in its reference alike and took 738 CPU seconds, because
+   it also shortened the steps after the window (down to 3 ps near the clock
+   edges, and at most 45 in place of 74 ps in the tone, scratch deck).
+
+   Sine sources on an idle capacitor, which set the step through the
+   truncation error, gave steps of about a fifth of their period that
+   jumped to the 0.5 ns limit where the samples aliased, and a d_osc clock
+   through a dac_bridge placed about four points an edge, as many as a
+   train. The same triangle held at 2 GHz in windows around both clock edges,
+   with a 4 ns limit between them, gave 85 points a cycle in a scratch deck
+   of the clock alone against 74 with the 0.5 ns limit, so the sequence keeps
+   its 0.5 ns step throughout.
+
+   Note that the train of note 3.11 damps a 10 GHz ring to 4.7% in 29 ns, so
+   idle_mv can read a slowly growing oscillation low.
+
 3. Corners and the drawn core
 -----------------------------
 
