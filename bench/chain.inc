@@ -10,6 +10,9 @@
 .include $ROOT/ip/dievra_analog.sp
 .include $ROOT/ip/dievra.sp
 
+* KLU runs the extracted core about a third faster than Sparse
+.options klu
+
 .param t_ramp = 200n
 .param t_reset = 300n
 .param t_enable = 400n

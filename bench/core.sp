@@ -9,6 +9,9 @@
 .include $ROOT/ip/dievra_bias.sp
 .include $ROOT/ip/dievra_coil.sp
 
+* KLU runs the extracted core about a third faster than Sparse
+.options klu
+
 * Supplies and reference
 Vdd  vdd    0 {vdd}
 Vpa  vdd_pa 0 {vdd_pa}

@@ -5,6 +5,7 @@ Dievra sequencer, synthesized netlist on transistors, both ranges
 
 .include $ROOT/build/ctrl/dievra_ctrl.spice
 .include $ROOT/build/ctrl/codes.inc
+.options klu
 
 .param tclk = 31.25n
 .param tedge = 1n

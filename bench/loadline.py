@@ -145,6 +145,7 @@ def deck_text(tag, seg_en1, trials, freq, folder):
         f".include {header}",
         f".include {netlist}",
         *core,
+        ".options klu",
         "",
         "* Analog top with the core's drain and dtune apart",
         *analog,

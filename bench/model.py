@@ -38,8 +38,8 @@ from measure.envelope import (  # noqa: E402
 # ----------------------------------------------------------------------------
 
 FREQ       = 2.44e9
-LEVELS_DBM = [-36, -26, -20, -17, -15, -14, -13, -12, -11, -10, -9]
-SETTLE_S   = 60e-9
+LEVELS_DBM = [-36, -20, -17, -15, -14, -13, -12, -11, -10, -9]
+SETTLE_S   = 40e-9
 DWELL_S    = 20e-9
 EDGE_S     = 1e-9
 WINDOW     = 4                  # periods taken at the end of each level
@@ -119,6 +119,7 @@ def deck_text(title, range_name, source, stop, waveform):
         f".include {netlist}",
         f".include {ROOT / 'ip' / 'dievra_analog.sp'}",
         f".include {ROOT / 'build' / 'ctrl' / 'codes.inc'}",
+        ".options klu",
         "",
         "* Supplies",
         "Vdd  vdd    0 {vdd}",

@@ -6,6 +6,9 @@
 .include $ROOT/bench/pins.inc
 .include $ROOT/bench/rfport.inc
 
+* KLU runs the extracted core about a third faster than Sparse
+.options klu
+
 .csparam f0 = {freq}
 .csparam settle = {settle}
 .csparam dwell = {dwell}

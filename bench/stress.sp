@@ -11,6 +11,9 @@
 .include $ROOT/bench/pins.inc
 .include $ROOT/bench/stress_load.inc
 
+* KLU runs the extracted core about a third faster than Sparse
+.options klu
+
 * Available input power, P1dB into 50 ohm plus 3 dB at ff_cold, 2.44 GHz.
 * pout_hi: P1dB 11.824 dBm at 26.607 dB small-signal gain, so -13.783 dBm in.
 * pout_lo: P1dB 8.687 dBm at 22.008 dB small-signal gain, so -12.321 dBm in.

@@ -199,8 +199,8 @@ that lists the same cells, unless a note says otherwise.
    P1dB with ngspice's default Sparse solver, and 25.14 dB and 10.05 dBm with
    KLU (scratch runs from the sign-off run folder). The time step control, not
    the circuit, moves the figures, so a P1dB within about 0.1 dB of its limit
-   is not decided by the bench. The benches keep the default solver, which
-   every recorded figure used.
+   is not decided by the bench. The benches kept the default solver until
+   CI's time budget called for KLU (note 2.18).
 
 2.13 No pi in netlist expressions
    The stress bench's first run stopped on "Undefined parameter [pi]" in the
@@ -276,6 +276,18 @@ that lists the same cells, unless a note says otherwise.
 
    Note that the train of note 3.11 damps a 10 GHz ring to 4.7% in 29 ns, so
    idle_mv can read a slowly growing oscillation low.
+
+2.18 KLU for the large benches
+   CI took 364 CPU-minutes against its budget of 200. With ``.options klu``
+   the high range's P1dB sweep (tt, 2.44 GHz, the network of note 3.16) gave
+   the same 10.554 dBm, 25.616 dB and 15.99% as Sparse in 75 s against 85 s,
+   and the high-range chain deck at tt gave 8.1 CPU-minutes against 10 to 15
+   with Sparse, with the same codes, start-up and gain agreement. KLU now
+   runs the power sweeps, the chain and sequencer decks, the model and
+   two-tone benches, the loadline, stress and core benches. The small decks
+   keep the default solver. On the same network the new sweep schedule of
+   note 2.16 gave 10.554 against 10.605 dBm with the old one (tt, 2.44 GHz),
+   a little over the 0.04 dB that note 2.16 found.
 
 3. Corners and the drawn core
 -----------------------------
@@ -453,10 +465,12 @@ that lists the same cells, unless a note says otherwise.
    in the low range and 96 ohm at 1.63 dB in the high range. The port bank
    was cut to two trim sections of 0.06 and 0.12 pF, so both ranges sit near
    the bank's all-off end, on the side of the resistance minimum where the
-   coil current stays near the load current. The same bench now gives
-   108 ohm at 1.33 dB (network and choke together) at the sequencer's port
-   code in both ranges. The low range's P1dB at ss_hot, 2.48 GHz rose from
-   3.61 to about 5.9 dBm (scratch runs at drain codes 1 and 2).
+   coil current stays near the load current. At the sequencer's codes the
+   same bench now gives 103 to 105 ohm at 2.44 GHz over tt, ss_hot and
+   ff_cold, at 0.82 to 1.04 dB of loss in the network and 1.37 to 1.56 dB
+   with the choke's share (doc/network.rst). The low range's P1dB at ss_hot,
+   2.48 GHz rose from 3.61 to 5.77 dBm (scratch run of pout_lo at the
+   sequencer's codes).
 
 3.17 Drawn drain with no room left for the bank
    The network bench splits the drain node's admittance into the devices'
@@ -483,6 +497,33 @@ that lists the same cells, unless a note says otherwise.
    high range, below every resistance that gives the most power. Ls went to
    5 nH and the port section to a 0.12 pF trim, which gave 9.41 dBm at ss_hot,
    2.48 GHz with Ls 5 nH and the 7.5 nH choke then in use.
+3.19 Codes from the loadline search, and the transfer run
+   The loadline search on the extracted core closes the intrinsic loop at
+   drain code 4 in both ranges at tt, 2.44 GHz (note 3.17). Its port code is
+   the one nearest the Cripps line, which lies outside the port bank's 100 to
+   108 ohm in both ranges (about 76 and 139 ohm), so the search ends on the
+   bank's ends (port codes 3 and 0). The sequencer takes port code 2 in the
+   high range and 1 in the low range, one trim step from those ends, so that
+   each range keeps a neighbour on both sides. At drain code 4 the worst
+   P1dB at ss_hot, 2.48 GHz was 8.86 dBm (high) and 5.57 dBm (low), and at
+   drain code 3, where the small-signal susceptance crosses zero at that
+   corner (doc/network.rst), 9.10 and 5.77 dBm. The sequencer takes drain
+   code 3 in both ranges. The transfer run at ss_hot, 2.48 GHz (one
+   ``signoff sim`` run of the pout deck for each code pair, extracted core,
+   the sweep schedule of note 3.7) gives the figures in the table below. Drain code 2 gives 0.22 and 0.13 dB
+   more than the chosen codes, and in both ranges P1dB kept rising towards
+   the bank's lower end (9.58 dBm at drain code 1, port code 1 in the high
+   range with the 7.5 nH choke), because a drain left inductive swings less
+   and compresses later. The codes stay at the line's closure, one step
+   above the corner's best P1dB, and the difference stays a listed miss.
+
+   =====  ===========  ============  ==========  ==========  ==========  ==========
+   Range  Codes        At the codes  Drain - 1   Drain + 1   Port - 1    Port + 1
+   =====  ===========  ============  ==========  ==========  ==========  ==========
+   high   drain 3, 2   9.10 dBm      9.32 dBm    8.86 dBm    9.08 dBm    9.12 dBm
+   low    drain 3, 1   5.77 dBm      5.90 dBm    5.57 dBm    5.84 dBm    5.67 dBm
+   =====  ===========  ============  ==========  ==========  ==========  ==========
+
 3.20 Terminal resistance counted twice in the "rc" netlist
    The kit's FET models hold about 51 ohm a side for one 2 um finger of M1
    (the rdsw term and the subcircuit's default nrd and nrs), and Magic's "rc"
@@ -517,6 +558,18 @@ that lists the same cells, unless a note says otherwise.
    would then sit near vcas less M2's threshold, so the off M1's Vds must be
    checked by the same bench. No change has been made in ip/ yet, and the row
    stress_off_m2_vdg holds the figure at ff_cold.
+
+3.22 P1dB with the wiring resistance after the re-plan
+   The own check of note 3.20 was run on the redrawn core at the sequencer's
+   codes, ss_hot, 2.48 GHz: ``signoff extract signoff/core.toml
+   dievra_core``, then ``python3 scripts/short_contacts.py`` on its netlist
+   (1,352 terminals joined, 5,996 resistors dropped), in place of the core in
+   the run folders of the transfer run, with ``.options klu`` (scratch runs,
+   9.4 and 10.1 CPU-minutes). The high range gives 8.38 dBm of P1dB at
+   23.17 dB of gain, against 9.10 dBm and 24.39 dB with capacitance only, and
+   the low range 5.04 dBm at 18.87 dB against 5.77 dBm and 19.93 dB. The
+   wiring costs 0.72 and 0.73 dB, and both rows are met there, the high
+   range by 0.38 dB. No row judges these figures yet.
 
 4. Layout
 ---------

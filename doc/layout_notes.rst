@@ -239,6 +239,39 @@ its source, and the paths of all 210 fingers fall to 0.017 and 0.027 ohm, the
 wiring alone. The P1dB figures of that netlist are given in the design notes,
 3.20.
 
+3.2 Paths of the redrawn banks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The banks were redrawn with the output network of design notes 3.16 and
+3.17: drain sections of 4, 7 and 14 switch fingers and port sections of 5 and
+6, against 6 to 151 before. The table gives the paths solved by ``python3
+scripts/path_resistance.py`` from the "rc" netlist of ``signoff extract
+signoff/core.toml dievra_core``, as Magic extracts it and with the MOS
+terminal contacts joined to their wiring by scripts/short_contacts.py (the
+own check of section 3.1). Every figure comes from the extracted layout.
+
+=====================================  ==========  ==========  ==========
+Path                                   Magic's     Contacts    Budget
+                                       netlist     joined
+=====================================  ==========  ==========  ==========
+M2 drains to the drain pin             0.41 ohm    0.24 ohm    0.3 ohm
+M1 sources to the vss pin              0.43 ohm    0.03 ohm    0.5 ohm
+Drain bank return, db0                 4.13 ohm    0.74 ohm    0.5 ohm
+Drain bank return, db1                 3.15 ohm    0.82 ohm    0.5 ohm
+Drain bank return, db2                 2.01 ohm    0.85 ohm    0.5 ohm
+Port bank return, pb0                  4.02 ohm    0.86 ohm    0.5 ohm
+Port bank return, pb1                  3.43 ohm    1.07 ohm    0.5 ohm
+=====================================  ==========  ==========  ==========
+
+The 0.5 ohm budget of the bank returns was set for sections of up to 151
+fingers, whose switches had an on-resistance of about 2 ohm. The redrawn
+sections' switches have 20 to 70 ohm (about 2.8 kohm um at tt), so a return of
+2 to 4 ohm adds 6 to 10% to the section's series resistance on Magic's
+netlist and 1 to 4% with the contacts joined, and the network bench, which
+simulates that netlist's capacitance only, does not see it. The drain strap
+misses its 0.3 ohm on Magic's netlist and meets it with the contacts joined.
+Both stay listed in signoff/pending.
+
 4. Failures met and their fixes
 -------------------------------
 
