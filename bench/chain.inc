@@ -14,9 +14,11 @@
 .options klu
 
 .param t_ramp = 200n
-.param t_reset = 300n
-.param t_enable = 400n
-.param t_tone = 1.8u
+.param t_reset = 250n
+* Enable on the same clock phase as at 400 ns, three cycles earlier, so the
+* idle window keeps its place after ready
+.param t_enable = 306.25n
+.param t_tone = {t_enable + 1.4u}
 .param t_stop = {t_tone + 12n}
 .param t_fine = {t_enable + (34.3 - 4*(1 - rhi))*31.25n}
 .param freq = 2.44G

@@ -9,16 +9,21 @@ Dievra datasheet
 Dievra drives a 50 ohm antenna port from a 50 ohm source across 2.40 to
 2.48 GHz. A resistive-feedback pre-driver at 1.8 V feeds a cascode output
 stage at 2.5 V, which is split into two gate-switched segments and fed
-through an off-chip 30 nH choke. A pi network of a 5 nH series coil and two
-switched MIM banks presents a Cripps load to the stage. The static pin
+through an off-chip 6 nH choke. A pi network of a 5 nH series coil and two
+switched MIM banks presents the load to the stage. The static pin
 ``range_hi`` selects one of two ranges: the high range runs both segments for
 at least 8 dBm of output P1dB, and the low range runs segment A alone at 0.543
 of the current. A small sequencer latches the range while the driver is off,
 applies the bank codes of that range and enables the bias and the segments in
 order, so the banks never switch with the stage on.
 
+Both ranges run on the low-loss side of the pi network, with the port bank
+near its all-off end, where the drain sees 99 to 108 ohm at 0.8 to 1.1 dB of
+loss in the network (section 7). The drain bank trims the drawn drain's own
+0.75 pF against the choke.
+
 The drawn core (pre-driver, segments, level shifters, both banks and the
-blocking capacitor) measures 426.7 by 191.3 um. The bias block and both coils
+blocking capacitor) measures 372.3 by 191.3 um. The bias block and both coils
 sit outside it.
 
 2. Pins
@@ -60,7 +65,7 @@ Frequency              2.40 to 2.48 GHz
 iref                   100 uA               sets the stage and pre-driver currents
 clk                    32 MHz
 Source and load        50 ohm
-Choke                  30 nH, Q 10          1.5 ohm DC resistance
+Choke                  6 nH, Q 10           0.3 ohm DC resistance
 Series coil            5 nH, Q 10
 =====================  ===================  ==============================================
 
@@ -268,19 +273,39 @@ spacing (run R2, model fitted at tt).
 
 .. image:: img/im3.png
 
-7. Loadline
------------
+7. Output network and loadline
+------------------------------
+
+The table gives the resistance at the drain and the network's loss at the
+sequencer's codes, from the network bench on the extracted core (run R8,
+``doc/network.rst``). The loss includes the on drain sections, and the
+second figure adds the choke's share.
+
+=======  =====  ===============  ==================  ===============
+Corner   Range  R at 2.44 GHz    Loss, network       Loss with choke
+=======  =====  ===============  ==================  ===============
+tt       high   102.8 ohm        0.92 dB             1.45 dB
+tt       low    105.3 ohm        0.89 dB             1.43 dB
+ss_hot   high   101.0 ohm        1.04 dB             1.56 dB
+ss_hot   low    103.5 ohm        0.99 dB             1.53 dB
+ff_cold  high   103.9 ohm        0.83 dB             1.37 dB
+ff_cold  low    106.2 ohm        0.82 dB             1.37 dB
+=======  =====  ===============  ==================  ===============
+
+The resistances lie below the specification's 180 and 360 ohm and between
+the two ranges' Cripps lines from a 0.8 V knee (about 76 and 139 ohm). The
+Q 10 series coil loses 3 dB or more where the port capacitance takes the
+resistance up to those values, and the stage compresses on M1's
+transconductance before its drain reaches the knee, so below about 100 ohm
+the high range's line is current-limited (design notes 3.12, 3.16 and 3.18).
+The loadline search on the extracted core closes the intrinsic loop at drain
+code 4 in both ranges at tt, 2.44 GHz (``doc/loadline.rst``), and the
+sequencer takes drain code 3, where the small-signal susceptance crosses
+zero at ss_hot, 2.48 GHz, the corner that sets P1dB (design note 3.19).
 
 The plot gives the intrinsic drain current against the drain voltage at the
-sequencer's codes in each range, with the Cripps line from (Vmin, Imax) to
-(Vmax, 0), at tt and 2.48 GHz (run R5, loadline bench). The loadline bench
-runs the schematic core, whose drain holds only the devices. The codes were
-set by the extracted core's worst-case P1dB, where the drawn drain wiring adds
-capacitance, so on the schematic core the loops are open (0.16 in the high
-range and 0.60 in the low). Run on the extracted core once (run R7, tt,
-2.44 GHz), the search finds no closed line at drain code 0 in the high range
-with port code 0 or 1, and picks drain 1, port 2 (160 ohm) in the low range.
-Both are open items of the pending list.
+sequencer's codes in each range, with the line from (Vmin, Imax) to (Vmax,
+0), at tt and 2.44 GHz (run R5, loadline bench on the extracted core).
 
 .. image:: img/loadline.png
 
@@ -299,22 +324,22 @@ committed sets are ``model/params_CORNER.txt``. The table gives those of tt
 =========  ===========  ===========  ==========================================
 Parameter  High range   Low range    Meaning
 =========  ===========  ===========  ==========================================
-gain       18.18        10.34        small-signal voltage gain, V/V
-sat        1.623        0.933        Rapp saturation at the output, V peak
-smooth     1.37         1.49         Rapp smoothness p
-pm_alpha   -21.4        -24.7        Saleh AM-PM, rad/V^2
-pm_beta    10.98        8.32         Saleh AM-PM, 1/V^2
-tau_ns     35.0         28.5         bias time constant, ns
-memory     1.83         1.98         gain change per V^2 of unsettled bias
+gain       19.04        11.30        small-signal voltage gain, V/V
+sat        1.670        1.415        Rapp saturation at the output, V peak
+smooth     1.41         1.12         Rapp smoothness p
+pm_alpha   -26.3        -8.08        Saleh AM-PM, rad/V^2
+pm_beta    16.66        1.37         Saleh AM-PM, 1/V^2
+tau_ns     34.5         30.3         bias time constant, ns
+memory     1.87         2.18         gain change per V^2 of unsettled bias
 =========  ===========  ===========  ==========================================
 
-The model's IM3 at 40 MHz spacing lies 0.39 to 2.37 dB above that of a
+The model's IM3 at 40 MHz spacing lies 0.58 to 2.33 dB above that of a
 two-tone transient of the extracted core at the same input, so the model is
 pessimistic at every corner (run R2). At the output power where the 40 MHz
-IM3 is -30 dBc (6.6 dBm mean at tt), a
-pi/4-DQPSK and an 8DPSK burst (1 Msym/s, root-raised cosine 0.4) leave the
-model with 0.91% and 0.93% RMS EVM. ``doc/model.rst`` holds the IM3 sweeps and
-the modulated records at every corner.
+IM3 is -30 dBc (6.84 dBm mean at tt), a pi/4-DQPSK and an 8DPSK burst
+(1 Msym/s, root-raised cosine 0.4) leave the model with 0.92% and 0.95% RMS
+EVM. ``doc/model.rst`` holds the IM3 sweeps and the modulated records at
+every corner.
 
 9. Layout
 ---------

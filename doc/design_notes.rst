@@ -418,8 +418,9 @@ that lists the same cells, unless a note says otherwise.
 
 3.14 Loadline search on the extracted core
    The loadline bench was run once with the drawn core extracted (tt, 2.44
-   GHz, doc/loadline_drawn.rst). In the high range the loop is least at drain
-   code 0 for port codes 0 and 1 and does not close there (loop area 0.23 and
+   GHz, in a record since replaced by doc/loadline.rst). In the high range
+   the loop is least at drain code 0 for port codes 0 and 1 and does not
+   close there (loop area 0.23 and
    0.086, against 0.001 to 0.06 on the schematic), so the drawn drain holds
    more capacitance than the bank can take out. The line closes only with the
    low-range port section on (port codes 2 and 3, 99 and 96 ohm), where the

@@ -387,7 +387,7 @@ def load_loadline(run, corner, codes):
     periods = loadline_periods()
     lines = {}
     for name in RANGES:
-        deck = folder / f"{name}_grid.sp"
+        deck = folder / f"{name}_codes.sp"
         if not deck.is_file():
             raise PlotError(f"{deck}: no such deck")
         match = re.search(r"^let omega = 2\*pi\*(\S+)$", deck.read_text(), re.MULTILINE)
@@ -396,7 +396,7 @@ def load_loadline(run, corner, codes):
         freq = parse_spice_number(match.group(1))
 
         dbank, pbank = codes[name]
-        waves = folder / f"{name}_grid_d{dbank}_p{pbank}.dat"
+        waves = folder / f"{name}_codes_d{dbank}_p{pbank}.dat"
         try:
             line = analyse(waves, freq, periods)
             data = read_waveforms(waves)

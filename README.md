@@ -18,7 +18,7 @@ synthesizable SystemVerilog.
  rf_in --||--+-- CS, Rf, load --+--||--[segment A]--+
          Cin                    +--||--[segment B]--+-- drain ---- dtune --+------------+-----------+
                                         ^   ^                             |            |           |
- iref --> [bias] -- vbn, vcas ----------+   |                       Lch 30 nH   [drain bank 3b]  Cblk 10 pF
+ iref --> [bias] -- vbn, vcas ----------+   |                        Lch 6 nH   [drain bank 3b]  Cblk 10 pF
                                             |                       to vdd_pa                      |
  clk, rst_n, tx_en, range_hi --> [ctrl] ----+                                                   Ls 5 nH
                                  bias_en, seg_en, dbank, pbank                                     |
@@ -28,6 +28,14 @@ synthesizable SystemVerilog.
 The core (`ip/dievra_core.sp`) holds the pre-driver, both segments, the level
 shifters, both banks and Cblk. The coils and the bias block sit outside it in
 `ip/dievra_analog.sp`, and `ip/dievra.sp` adds the synthesized sequencer.
+
+Both ranges run on the low-loss side of the pi network. The port bank holds
+two trim sections (0.06 and 0.12 pF), so the port side stays near 0.2 pF and
+the 5 nH series coil carries about the load current, and the drain sees 99 to
+108 ohm at 0.8 to 1.1 dB of loss in the network. The drawn drain holds 0.75
+pF of its own, so the choke is 6 nH, which takes up 0.71 pF, and the drain
+bank trims in steps of 0.055 pF. `doc/network.rst` records the network bench
+over tt and both cap corners.
 
 ## Results
 
@@ -167,8 +175,9 @@ The project needs these tools on the machine:
 - OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (default
   `/opt/orfs/flow`), for the sequencer's flow bench.
 - The SKY130 PDK (sky130A) under `PDK_ROOT` (default `/opt/pdk`).
-- pytest, which `.ci/run` installs, and matplotlib for `make plots` only
-  (`python3 -m pip install matplotlib`), which CI does not run.
+- pytest, NumPy and SciPy, which `.ci/run` installs, and matplotlib for
+  `make plots` only (`python3 -m pip install matplotlib`), which CI does not
+  run.
 
 ## Commands
 
@@ -184,19 +193,23 @@ configuration in `signoff/`, then the pending list):
 
 `make layout` draws the core into build/layout, `make pex` extracts it into
 build/extracted, and `make layout-png` renders the committed picture. The
-recorded runs, each written by its generator and naming its command, are
-`make loadline` (`doc/loadline.rst`, code search over corners and band edges
-on the schematic core), `make loadline-drawn` (the same search on the
-extracted core at tt and ss_hot; `doc/loadline_drawn.rst` holds the record of
-the narrower command that it names, tt at 2.44 GHz only), `make sweep` (`doc/sweep.rst`, P1dB and PAE over
-corners and band edges), `make sparams` (`doc/sparams.rst`), `make crossings`
-(`doc/crossings.rst` and `doc/crossings_pout.rst`, the block benches at the
-corner crossings that CI does not run) and `python3 scripts/drive_split.py`
-(`doc/drive_split.rst`, P1dB at ss_hot with the real pre-driver and with a
-stiff copy). `make model` runs the model bench at every corner, commits
-each corner's fitted parameters as `model/params_CORNER.txt` and writes
-`doc/model.rst` (fit and agreement, two-tone IM3 from -10 to +6 dBm a tone in
-both ranges, and pi/4-DQPSK and 8DPSK bursts with EVM and adjacent-channel
-power). `make plots` draws the datasheet's curves into `doc/img/` from bench
-runs at tt and ss_hot and from the model's IM3 sweep. The datasheet is
+recorded runs, each written by its generator and naming its command, are:
+
+| Command | Record | Contents |
+|---|---|---|
+| `make network` | `doc/network.rst` | output network alone: resistance, loss and tuning code at tt, ss_hot and ff_cold |
+| `make loadline` | `doc/loadline.rst` | code search on the intrinsic loadline, extracted core, tt and ss_hot at 2.44 and 2.48 GHz |
+| `make model` | `doc/model.rst`, `model/params_CORNER.txt` | model fit and agreement at every corner, two-tone IM3 from -10 to +6 dBm a tone, pi/4-DQPSK and 8DPSK bursts |
+| `python3 scripts/stress_record.py` | `doc/stress.rst` | stress bench at ff_cold into a 2:1 load at four phases |
+| `make sweep` | `doc/sweep.rst` | P1dB and PAE over corners and band edges |
+| `make sparams` | `doc/sparams.rst` | S-parameter figures over corners |
+| `make crossings` | `doc/crossings.rst`, `doc/crossings_pout.rst` | block benches at the corner crossings that CI does not run |
+| `python3 scripts/drive_split.py` | `doc/drive_split.rst` | P1dB at ss_hot with the real pre-driver and with a stiff copy |
+| `make plots` | `doc/img/*.png` | the datasheet's curves, from bench runs at tt and ss_hot and the model's IM3 sweep |
+
+`python3 scripts/path_resistance.py` prints the path resistances of the
+core's "rc" netlist (`doc/layout_notes.rst`, section 3.2), and
+`scripts/short_contacts.py` writes that netlist with the MOS terminal
+contacts joined to their wiring, the own check that stands in for Magic's
+double count (`signoff/pending`, item contact_resistance). The datasheet is
 `doc/datasheet.rst`.
