@@ -287,7 +287,14 @@ that lists the same cells, unless a note says otherwise.
    two-tone benches, the loadline, stress and core benches. The small decks
    keep the default solver. On the same network the new sweep schedule of
    note 2.16 gave 10.554 against 10.605 dBm with the old one (tt, 2.44 GHz),
-   a little over the 0.04 dB that note 2.16 found.
+   a little over the 0.04 dB that note 2.16 found. The chain decks now release
+   reset at 250 ns and raise tx_en at 306.25 ns, three clock cycles earlier on
+   the same clock phase, with the tone 1.4 us after tx_en. In the low range at
+   tt ready came 93.75 ns earlier and the idle window still opened 48.2 ns
+   after it, with every flag and the gain agreement unchanged. The model
+   bench's sweep lost its -26 dBm level and a third of its first settling,
+   and the refitted model gave P1dB within 0.16 dB of the transistors at
+   every corner (doc/model.rst).
 
 3. Corners and the drawn core
 -----------------------------
