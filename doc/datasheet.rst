@@ -305,7 +305,7 @@ zero at ss_hot, 2.48 GHz, the corner that sets P1dB (design note 3.19).
 
 The plot gives the intrinsic drain current against the drain voltage at the
 sequencer's codes in each range, with the line from (Vmin, Imax) to (Vmax,
-0), at tt and 2.44 GHz (run R5, loadline bench on the extracted core).
+0), at tt and 2.48 GHz (run R5, loadline bench on the extracted core).
 
 .. image:: img/loadline.png
 

@@ -662,7 +662,7 @@ def plot_loadline(inputs, out, images):
     axis.set_title(f"Intrinsic loadline at the sequencer's codes, {corner}")
     axis.legend(loc="upper right")
     axis.grid(True, linewidth=0.3)
-    caption = (f"scripts/plots.py from {run_words([run], [corner], run.freq)}, grid run at the "
+    caption = (f"scripts/plots.py from {run_words([run], [corner], run.freq)}, run at the "
                f"sequencer's codes, {kind_words(inputs, 'loadline')}. Dashed line from (Vmin, Imax) "
                "to (Vmax, 0).")
     finish_figure(figure, caption, images / "loadline.png")
