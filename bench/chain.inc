@@ -1,9 +1,8 @@
 * ============================================================================
 * chain.inc                  power-up, sequence, idle and tone on dievra
 * ============================================================================
-* The including deck sets rhi (1 for the high range), the codes dcode and
-* pcode of that range and their bits. A copy of dievra_analog with its pins
-* held at those codes gives the reference gain.
+* bench/chain.py sets rhi (1 for the high range), the codes dcode and pcode
+* of that range and their bits. chain_ref.inc gives the reference gain.
 
 .include $ROOT/build/ctrl/dievra_ctrl.spice
 .include $ROOT/ip/dievra_core.sp
@@ -47,10 +46,10 @@ Cready ready 0 20f
 
 * Idle-window step limit
 * The corners of this pulse train are breakpoints that hold the step under
-* 20 ps for 36 ns from about 45 ns after ready, so the idle window resolves an
+* 20 ps for 33.6 ns from about 45 ns after ready, so the idle window resolves an
 * oscillation up to 10 GHz that the enable edges may start. It carries no
 * voltage. A train with no pulse width places no breakpoints.
-Vstep step 0 pulse(0 0 {t_fine} 10p 10p 10p 60p 600)
+Vstep step 0 pulse(0 0 {t_fine} 10p 10p 10p 60p 560)
 Rstep step 0 1k
 
 * RF, 50 ohm source and load with 100 fF pads; the tone starts at t_tone
@@ -61,33 +60,6 @@ Cpout rf_out 0 100f
 Rload rf_out 0 50
 
 Xdut rf_in rf_out iref clk rst_n tx_en range_hi ready vdd vdd_pa 0 dievra
-
-* Reference copy of the analog top, its pins held at the same codes
-Iref_r 0 iref_r pwl(0 0 {t_ramp} 100u)
-Rref_r iref_r 0 1Meg
-Vb_r   lb_r  0 pwl(0 0 {t_ramp} {vdd})
-Vs0_r  ls0_r 0 pwl(0 0 {t_ramp} {vdd})
-Vs1_r  ls1_r 0 pwl(0 0 {t_ramp} {vdd*rhi})
-Vd0_r  ld0_r 0 pwl(0 0 {t_ramp} {vdd*dbit0})
-Vd1_r  ld1_r 0 pwl(0 0 {t_ramp} {vdd*dbit1})
-Vd2_r  ld2_r 0 pwl(0 0 {t_ramp} {vdd*dbit2})
-Vp0_r  lp0_r 0 pwl(0 0 {t_ramp} {vdd*pbit0})
-Vp1_r  lp1_r 0 pwl(0 0 {t_ramp} {vdd*pbit1})
-Rb_r   lb_r  b_r  1k
-Rs0_r  ls0_r s0_r 1k
-Rs1_r  ls1_r s1_r 1k
-Rd0_r  ld0_r d0_r 1k
-Rd1_r  ld1_r d1_r 1k
-Rd2_r  ld2_r d2_r 1k
-Rp0_r  lp0_r p0_r 1k
-Rp1_r  lp1_r p1_r 1k
-Vrf_r  src_r 0 dc 0 sin(0 {vrf_amp} {freq} {t_tone})
-Rsrc_r src_r rf_in_r 50
-Cpin_r  rf_in_r 0 100f
-Cpout_r rf_out_r 0 100f
-Rload_r rf_out_r 0 50
-Xref rf_in_r rf_out_r iref_r b_r s0_r s1_r d0_r d1_r d2_r p0_r p1_r vdd vdd_pa 0
-+ dievra_analog
 
 .csparam f0 = {freq}
 .csparam t_tone = {t_tone}
@@ -102,7 +74,7 @@ Xref rf_in_r rf_out_r iref_r b_r s0_r s1_r d0_r d1_r d2_r p0_r p1_r vdd vdd_pa 0
 .control
 set num_threads=1
 option noinit
-save v(ready) v(rf_out) v(rf_in) v(rf_out_r) i(vpa) i(vdd) v(xdut.xanalog.vbn) v(xdut.xanalog.vcas)
+save v(ready) v(rf_out) v(rf_in) i(vpa) i(vdd) v(xdut.xanalog.vbn) v(xdut.xanalog.vcas)
 + v(xdut.xanalog.drain) v(xdut.dbank0) v(xdut.dbank1) v(xdut.dbank2) v(xdut.pbank0)
 + v(xdut.pbank1) v(xdut.seg_en0) v(xdut.seg_en1) v(xdut.bias_en)
 + v(xdut.xanalog.xchoke.m)
@@ -174,14 +146,6 @@ let b1 = 2*os/(4*period)
 let pout = (a1^2 + b1^2)/(2*50)
 let pav = amp^2/(8*50)
 let gain = 10*log10(pout/pav)
-let vc = v(rf_out_r)*cos(2*pi*f0*(time - t_tone))
-let vs = v(rf_out_r)*sin(2*pi*f0*(time - t_tone))
-meas tran rc INTEG vc from=$&t1 to=$&t_stop
-meas tran rs INTEG vs from=$&t1 to=$&t_stop
-let a1 = 2*rc/(4*period)
-let b1 = 2*rs/(4*period)
-let gain_ref = 10*log10((a1^2 + b1^2)/(2*50)/pav)
-let gain_err = abs(gain - gain_ref)
 
 let ready_ns = 1e9*t_ready
 let ichoke_ma = 1e3*i_b
@@ -193,6 +157,4 @@ echo "idle_mv = $&idle"
 echo "idle_step_ps = $&step_ps"
 echo "idle_after_ready_ns = $&after_ready_ns"
 echo "gain_db = $&gain"
-echo "gain_ref_db = $&gain_ref"
-echo "gain_err_db = $&gain_err"
 .endc

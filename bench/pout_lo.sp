@@ -9,7 +9,7 @@
 .param p0 = {pbank_lo0} p1 = {pbank_lo1}
 .param freq = 2.44G
 .param settle = 40n
-.param dwell = 20n
+.param dwell = 15n
 .param vrf_amp = 1m
 .include $ROOT/bench/pout.inc
 .end

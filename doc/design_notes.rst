@@ -296,6 +296,29 @@ that lists the same cells, unless a note says otherwise.
    and the refitted model gave P1dB within 0.16 dB of the transistors at
    every corner (doc/model.rst).
 
+2.19 CI over its time budget after KLU
+   The first clean-clone run with KLU and the network of note 3.16 passed
+   both configurations but took 2034 s and 231.8 CPU-minutes, against 30
+   minutes and 200. Its run folders put 94 minutes in the chain decks, 48 in
+   the power sweeps, 39 in the model bench and its planted fault and 19 in
+   the sequencer deck. The chain decks carried a second extracted core, the
+   reference copy of the analog top, through the whole 1.7 us power-up. The
+   reference now runs as its own deck from bench/chain.py, with no sequencer
+   and its tone at the same time. At tt the high range's chain took 408
+   against 521 CPU-seconds (the two decks side by side on one machine), with
+   the same codes, start-up, idle figures and gain (25.273 dB). With a 2 ns
+   step limit before the tone the first reference deck did not resolve the
+   tone at all (gain_err_db 26 dB). The tone now starts at the sequenced
+   deck's time, and a train of breakpoints holds the step at an eighth of a
+   period through it (note in bench/chain_ref.inc). The reference's gain
+   still moved by 0.08 dB when its tone started 6 ns earlier (25.27 and
+   25.36 dB at tt), so the 12 ns tone decides the gain to about 0.1 dB, and
+   gain_agree_hi now reads 0.083 dB at tt where the single deck, whose two
+   copies shared every time step, read 1e-6 dB. The row's limit is 0.5 dB. The power sweeps and the model bench dwell 15 ns a
+   level in place of 20 ns, which moved P1dB at ss_hot, 2.48 GHz by -0.017 dB
+   (high range) and -0.038 dB (low range) for 13% less time, and the idle
+   window's breakpoint train ends at 33.6 ns, just past the 30 ns window.
+
 3. Corners and the drawn core
 -----------------------------
 

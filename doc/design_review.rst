@@ -557,9 +557,11 @@ last column says where a finding's case was run.
        twice its 200 CPU-minute budget, and would pass CI's 120-minute limit
        on 2 cores.
      - serious
-     - The chain, model and power-sweep benches were shortened, and the two-tone
-       check behind im3_agree runs as its own bench that no planted
-       fault reruns (design notes, section 2).
+     - The large benches run with KLU, the chain's reference copy of the
+       analog top runs as its own short deck, the power sweeps and the model
+       bench spend their levels near compression, and the two-tone check
+       behind im3_agree runs as its own bench that no planted fault reruns
+       (design notes 2.16, 2.18 and 2.19).
      - the run time printed at the end of ``.ci/run``
    * - N8
      - The plan's rf_out swing of plus and minus 1.2 V does not follow from
