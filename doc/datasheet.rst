@@ -124,26 +124,23 @@ Each figure names the run that made it.
 ====  =======================================================================================
 Run   Command and netlist
 ====  =======================================================================================
-R1    ``.ci/run`` on a clean clone of commit e3e38fa (1845 s on 8 cores): ``signoff run`` on
-      ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is extracted with
-      capacitance only, except in ``core.toml`` (with wire resistance); the bias block and
-      the coils are schematics. The circuits and layout are unchanged since that commit.
-R2    ``make model`` of 2026-12-23 17:48 UTC (``doc/model.rst``): the model bench at every
+R1    ``.ci/run`` on a clean clone of commit COMMIT (SECS s and CPU CPU-minutes on 8 cores):
+      ``signoff run`` on ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is
+      extracted with capacitance only, except in ``core.toml`` (with wire resistance); the
+      bias block and the coils are schematics.
+R2    ``make model`` of 2026-12-24 06:28 UTC (``doc/model.rst``): the model bench at every
       corner, fitted to the extracted core's sweep, then the model in Icarus Verilog, and
       one two-tone transient of the extracted core for the IM3 comparison.
-R3    ``signoff sim signoff/dievra.toml logic`` and ``flow`` of 2026-12-23 16:48 UTC: the
-      RTL benches in Icarus, and the stock OpenROAD flow of the sequencer on sky130hd.
 R4    ``signoff sim signoff/dievra.toml ctrl --corner tt,ss_hot,ss_cold,ff_cold`` of
       2026-12-23 16:50 UTC: the synthesized sequencer on transistors (kit cells extracted).
-R5    ``make plots`` runs of 2026-12-23 16:30 to 16:55 UTC (``scripts/plots.py``): pout_hi
-      and pout_lo at tt and ss_hot, sparams at tt on the extracted core, loadline at tt on
-      the schematic core.
-R6    ``signoff sim signoff/dievra.toml bias`` at tt, ss_hot, ss_cold and ff_cold of
-      2026-12-23 19:20 UTC: the bias bench with its knee copy of segment A (schematic).
-R7    Scratch runs of 2026-12-23 19:25 to 20:40 UTC on the drawn core, named where used:
-      the pout decks of a ``signoff sim`` run folder on the core extracted with wire
-      resistance (``.options klu`` added), and the loadline bench on the core extracted
-      with capacitance (``doc/loadline_drawn.rst``).
+      The sequencer's logic has not changed since; its codes have, and R1 reruns the bench.
+R5    ``make plots`` of 2026-12-24 05:15 UTC (``scripts/plots.py``): pout_hi and pout_lo at
+      tt and ss_hot, sparams and the loadline bench at tt, all on the extracted core.
+R7    Scratch runs of 2026-12-24 on the drawn core, named where used: the transfer run and
+      the pout decks on the core extracted with wire resistance and its MOS contacts
+      joined to their wiring (design notes 3.19 and 3.22).
+R8    ``make network`` of 2026-12-24 04:52 UTC (``doc/network.rst``): the output network
+      at tt, ss_hot and ff_cold on the extracted core.
 ====  =======================================================================================
 
 5.2 Table
@@ -193,7 +190,8 @@ bias_power                   <= 1 mW      0.786        0.952        ff_cold     
 knee_overdrive               >= 0.5 V     0.879        0.741        ss_cold        schematic   R6
 knee_m1_saturation           >= 0 V       0.119        0.0087       ss_hot         schematic   R6
 choke_rdc                    <= 1.5 ohm   1.5          1.5          every corner   schematic   R1
-loadline_room                >= 1         1                         tt only        schematic   R1
+loadline_room                >= 1         1                         tt only        extracted   R1
+stress_off_m2_vdg            <= 5.5 V                  5.13         ff_cold only   extracted   R1
 core_gain_hi (core.toml)     >= 12 dB     22.00        20.25        ss_hot         extr. + R   R1
 seq_bias_wait                16 +- 0.5    15.997       15.994       ss_cold        schematic   R4
 seq_segment_wait             4 +- 0.5     4.0009       4.0024       ss_cold        schematic   R4
@@ -218,15 +216,12 @@ im3_1mhz_stretch             <= -35 dBc   -39.60       -36.61       ss_hot      
 ===========================  ===========  ===========  ===========  =============  ==========  ===
 
 The typical column of a row that sets the frequency is the worst of the three
-frequencies at tt. p1db_lo misses its limit at ss_hot by 0.39 dB (at 2.44 GHz
-it is 4.05 dBm and at 2.40 GHz 4.45 dBm). The shortfall lies in the Q 10
-series coil and the low range's port section, whose network loses 3.2 to 3.7
-dB, and the row stays open with its best figure. The stretch row
-p1db_hi_stretch misses by 0.08 dB at 2.48 GHz (10.14 dBm at 2.44 GHz), and
-im3_1mhz_stretch is met at every corner. The model rows compare the model
-with the transistor sweep of the same corner at 2.44 GHz, and im3_agree
-compares the model's IM3 with a two-tone run of the extracted core at the
-same input (section 8).
+frequencies at tt. Every row is met. P1dB keeps 1.08 dB in the high range and
+1.80 dB in the low range at ss_hot, 2.48 GHz, the corner that sets both, and
+both stretch rows are met. The model rows compare the model with the
+transistor sweep of the same corner at 2.44 GHz, and im3_agree compares the
+committed model's IM3 with a two-tone run of the extracted core at the same
+input (section 8).
 
 The knee rows hold a copy of segment A with its drain at the 0.5 V knee of
 the power budget while its vbn is ramped over 1 us until it carries twice
@@ -235,15 +230,20 @@ taken slowly, not the stage under RF drive. M2's overdrive there is 0.74 to
 0.92 V, and M1 keeps 9 mV above its saturation voltage at ss_hot.
 
 The transistor rows see the drawn core extracted with capacitance only. With
-wire resistance the low range gives 2.16 dBm of P1dB and 16.67 dB of gain at
-ss_hot, 2.48 GHz, against 3.61 dBm and 19.29 dB, and the high range gives
-7.42 dBm of P1dB, below its 8 dBm row, against 8.69 dBm (run R7). This loss
-stands open in the pending list.
+the wiring resistance, and with the MOS contacts that Magic counts on top of
+the models' own joined to their wiring, P1dB at ss_hot, 2.48 GHz is 8.38 dBm
+in the high range and 5.04 dBm in the low range, against 9.10 and 5.77 dBm
+with capacitance only (run R7). No row judges these figures yet, and the
+item stands open in the pending list.
 
-The flow's slack rows come from the routed sequencer at the slow view
-(ss_n40C_1v60: setup 19.05 ns, hold 0.261 ns) and the fast view
-(ff_n40C_1v95: setup 20.83 ns, hold 0.158 ns), with a 5% derate, at 32 MHz.
-The routed design has no DRC or antenna violation.
+The stress bench drives both ranges at ff_cold at P1dB plus 3 dB into a 2:1
+load at four phases (``doc/stress.rst``). The off segment's M2 in the low
+range sees 5.13 V from drain to gate against its 5.5 V gate rating, the only
+device class within 10% of its rating, and row stress_off_m2_vdg holds it.
+
+The flow's slack rows give the least slack of the routed sequencer over the
+slow view (ss_n40C_1v60) and the fast view (ff_n40C_1v95), with a 5% derate,
+at 32 MHz. The routed design has no DRC or antenna violation.
 
 6. Typical curves
 -----------------
@@ -324,20 +324,20 @@ committed sets are ``model/params_CORNER.txt``. The table gives those of tt
 =========  ===========  ===========  ==========================================
 Parameter  High range   Low range    Meaning
 =========  ===========  ===========  ==========================================
-gain       19.04        11.30        small-signal voltage gain, V/V
-sat        1.670        1.415        Rapp saturation at the output, V peak
+gain       19.04        11.3         small-signal voltage gain, V/V
+sat        1.667        1.41         Rapp saturation at the output, V peak
 smooth     1.41         1.12         Rapp smoothness p
-pm_alpha   -26.3        -8.08        Saleh AM-PM, rad/V^2
-pm_beta    16.66        1.37         Saleh AM-PM, 1/V^2
+pm_alpha   -26.1        -8.1         Saleh AM-PM, rad/V^2
+pm_beta    15.54        1.368        Saleh AM-PM, 1/V^2
 tau_ns     34.5         30.3         bias time constant, ns
-memory     1.87         2.18         gain change per V^2 of unsettled bias
+memory     1.88         2.19         gain change per V^2 of unsettled bias
 =========  ===========  ===========  ==========================================
 
-The model's IM3 at 40 MHz spacing lies 0.58 to 2.33 dB above that of a
+The model's IM3 at 40 MHz spacing lies 0.62 to 2.36 dB above that of a
 two-tone transient of the extracted core at the same input, so the model is
 pessimistic at every corner (run R2). At the output power where the 40 MHz
 IM3 is -30 dBc (6.84 dBm mean at tt), a pi/4-DQPSK and an 8DPSK burst
-(1 Msym/s, root-raised cosine 0.4) leave the model with 0.92% and 0.95% RMS
+(1 Msym/s, root-raised cosine 0.4) leave the model with 0.92% and 0.94% RMS
 EVM. ``doc/model.rst`` holds the IM3 sweeps and the modulated records at
 every corner.
 
