@@ -124,7 +124,7 @@ Each figure names the run that made it.
 ====  =======================================================================================
 Run   Command and netlist
 ====  =======================================================================================
-R1    ``.ci/run`` on a clean clone of commit COMMIT (SECS s and CPU CPU-minutes on 8 cores):
+R1    ``.ci/run`` on a clean clone of commit ddf15e6 (1654 s and 185.3 CPU-minutes on 8 cores):
       ``signoff run`` on ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is
       extracted with capacitance only, except in ``core.toml`` (with wire resistance); the
       bias block and the coils are schematics.
@@ -157,67 +157,67 @@ routed.
 ===========================  ===========  ===========  ===========  =============  ==========  ===
 Row                          Limit        Typical      Worst        Where          Source      Run
 ===========================  ===========  ===========  ===========  =============  ==========  ===
-p1db_hi                      >= 8 dBm     9.92         8.69         ss_hot 2.48G   extracted   R1
-p1db_lo                      >= 4 dBm     5.52         3.61         ss_hot 2.48G   extracted   R1
-pae_hi                       >= 10 %      13.82        11.57        ss_hot 2.48G   extracted   R1
-current_ratio                <= 0.55      0.5430       0.5431       ff_cold        extracted   R1
-pdc_quiescent                <= 70 mW     68.56                     tt only        extracted   R1
-gain_hi                      >= 12 dB     25.20        24.21        ss_hot         extracted   R1
-s11_hi                       <= -10 dB    -16.22       -11.32       ss_hot         extracted   R1
-s11_lo                       <= -10 dB    -17.52       -12.07       ss_hot         extracted   R1
-k_hi                         >= 1         5.82         5.01         ss_cold        extracted   R1
-delta_hi                     <= 1         0.9445       0.9525       ff_cold        extracted   R1
-k_lo                         >= 1         8.42         7.56         ss_cold        extracted   R1
-delta_lo                     <= 1         0.9458       0.9541       ff_cold        extracted   R1
-function_tt                  >= 12 dB     24.73                     tt only        extracted   R1
-function                     >= 12 dB     24.73        23.57        ss_hot         extracted   R1
-function_lo                  >= 12 dB     19.85        18.45        ss_hot         extracted   R1
-startup, startup_lo          >= 1         1            1            every corner   extracted   R1
-stability_idle               <= 1 mV      1.0e-4       6.1e-4       ss_hot         extracted   R1
-stability_idle_lo            <= 1 mV      2.4e-5       2.3e-4       ss_hot         extracted   R1
-gain_agree_hi                <= 0.5 dB    3.8e-6       6.3e-6       ss_hot         extracted   R1
-gain_agree_lo                <= 0.5 dB    0.0034       0.0066       ff_cold        extracted   R1
-codes_hi, codes_lo           >= 1         1            1            every corner   extracted   R1
-current_ratio_mismatch       <= 0.55                   0.5458       tt sample 6    extracted   R1
-gain_hi_mismatch             >= 12 dB                  25.03        tt sample 6    extracted   R1
-quiescent_current            >= 20 mA     21.87        20.22        ss_cold        extracted   R1
-quiescent_current_mismatch   >= 20 mA                  20.68        tt sample 6    extracted   R1
-p1db_lo_mismatch             >= 4 dBm                  5.38         tt, sample 6   extracted   R1
-cascode_node                 <= 1.8 V     1.14         1.22         ff_cold        extracted   R1
-choke_drop                   <= 50 mV     32.8         34.6         ff_cold        extracted   R1
-predriver_match              <= -10 dB    -21.7        -13.9        ff_cold        schematic   R1
-bias_power                   <= 1 mW      0.786        0.952        ff_cold        schematic   R1
-knee_overdrive               >= 0.5 V     0.879        0.741        ss_cold        schematic   R6
-knee_m1_saturation           >= 0 V       0.119        0.0087       ss_hot         schematic   R6
-choke_rdc                    <= 1.5 ohm   1.5          1.5          every corner   schematic   R1
-loadline_room                >= 1         1                         tt only        extracted   R1
+p1db_hi                      >= 8 dBm     10.34        9.06         ss_hot 2.48G   extracted   R1
+p1db_lo                      >= 4 dBm     7.26         5.76         ss_hot 2.48G   extracted   R1
+pae_hi                       >= 10 %      15.31        12.63        ss_hot 2.48G   extracted   R1
+current_ratio                <= 0.55      0.5430       0.5430       ff_cold        extracted   R1
+pdc_quiescent                <= 70 mW     68.58                     tt only        extracted   R1
+gain_hi                      >= 12 dB     25.61        24.41        ss_hot         extracted   R1
+s11_hi                       <= -10 dB    -16.20       -11.31       ss_hot         extracted   R1
+s11_lo                       <= -10 dB    -18.42       -12.75       ss_hot         extracted   R1
+k_hi                         >= 1         7.50         6.82         ss_cold        extracted   R1
+delta_hi                     <= 1         0.9538       0.9608       ff_cold        extracted   R1
+k_lo                         >= 1         8.88         8.10         ss_cold        extracted   R1
+delta_lo                     <= 1         0.9521       0.9593       ff_cold        extracted   R1
+function_tt                  >= 12 dB     25.27                     tt only        extracted   R1
+function                     >= 12 dB     25.27        24.00        ss_hot         extracted   R1
+function_lo                  >= 12 dB     20.83        19.51        ss_hot         extracted   R1
+startup, startup_lo          >= 1         1.00         1.00         every corner   extracted   R1
+stability_idle               <= 1 mV      1.9e-05      1.2e-04      ss_hot         extracted   R1
+stability_idle_lo            <= 1 mV      4.7e-06      4.6e-05      ss_hot         extracted   R1
+gain_agree_hi                <= 0.5 dB    0.0830       0.2622       ss_cold        extracted   R1
+gain_agree_lo                <= 0.5 dB    0.0216       0.2254       ss_hot         extracted   R1
+codes_hi, codes_lo           >= 1         1.00         1.00         every corner   extracted   R1
+current_ratio_mismatch       <= 0.55                   0.5468       tt sample 1    extracted   R1
+gain_hi_mismatch             >= 12 dB                  25.46        tt sample 3    extracted   R1
+quiescent_current            >= 20 mA     21.88        20.22        ss_cold        extracted   R1
+quiescent_current_mismatch   >= 20 mA                  20.73        tt sample 6    extracted   R1
+p1db_lo_mismatch             >= 4 dBm                  7.07         tt sample 3    extracted   R1
+cascode_node                 <= 1.8 V     1.17         1.24         ff_cold 2.44G  extracted   R1
+choke_drop                   <= 50 mV     6.56         6.93         ff_cold        extracted   R1
+predriver_match              <= -10 dB    -23.29       -13.92       ff_cold        schematic   R1
+bias_power                   <= 1 mW      0.7855       0.9523       ff_cold        schematic   R1
+knee_overdrive               >= 0.5 V     0.8787       0.7407       ss_cold        schematic   R1
+knee_m1_saturation           >= 0 V       0.1187       8.6e-03      ss_hot         schematic   R1
+choke_rdc                    <= 1.5 ohm   0.3000       0.3000       every corner   schematic   R1
+loadline_room                >= 1         1.00                      tt only        extracted   R1
 stress_off_m2_vdg            <= 5.5 V                  5.13         ff_cold only   extracted   R1
-core_gain_hi (core.toml)     >= 12 dB     22.00        20.25        ss_hot         extr. + R   R1
-seq_bias_wait                16 +- 0.5    15.997       15.994       ss_cold        schematic   R4
-seq_segment_wait             4 +- 0.5     4.0009       4.0024       ss_cold        schematic   R4
-seq_ready_wait               8 +- 0.5     8.0029       8.0035       ss_hot         schematic   R4
-seq_ready_wait_lo            8 +- 0.5                  8.0054       ss_cold        schematic   R4
-seq_codes_hi, seq_port_hi    >= 1         1            1            every corner   schematic   R4
-seq_codes_lo, seq_port_lo    >= 1         1            1            every corner   schematic   R4
-seq_range_lo, seq_reset      >= 1         1            1            every corner   schematic   R4
-im3_hi                       <= -30 dBc   -39.27       -36.35       ss_hot         model       R2
-model_p1db                   <= 0.5 dB    0.151        0.151        tt             model       R2
-model_gain                   <= 0.5 dB    7.0e-5       1.4e-4       ss_cold        model       R2
-model_p1db_lo                <= 0.5 dB    0.114        0.126        ff_cold        model       R2
-model_gain_lo                <= 0.5 dB    5.1e-5       7.2e-5       ss_cold        model       R2
-im3_agree                    <= 3 dB      0.84         2.37         ss_cold        model       R2
-logic_bench                  0 failures   0                         no corners     RTL         R3
-logic_reset                  0 unknowns   0                         no corners     RTL         R3
-logic_setup                  >= 0 ns      19.05                     slow and fast  routed      R3
-logic_hold                   >= 0 ns      0.158                     slow and fast  routed      R3
-logic_route                  0            0                         routed once    routed      R3
-p1db_hi_stretch              >= 10 dBm    9.92                      tt 2.48G       extracted   R1
-im3_1mhz_stretch             <= -35 dBc   -39.60       -36.61       ss_hot         model       R2
+core_gain_hi (core.toml)     >= 12 dB                  22.37        ss_hot         extr. + R   R1
+seq_bias_wait                16 +- 0.5    16.00        15.99        ss_cold        schematic   R1
+seq_segment_wait             4 +- 0.5     4.00         4.00         ss_cold        schematic   R1
+seq_ready_wait               8 +- 0.5     8.00         8.00         ss_hot         schematic   R1
+seq_ready_wait_lo            8 +- 0.5     8.00         8.01         ss_cold        schematic   R1
+seq_codes_hi, seq_port_hi    >= 1         1.00         1.00         every corner   schematic   R1
+seq_codes_lo, seq_port_lo    >= 1         1.00         1.00         every corner   schematic   R1
+seq_range_lo, seq_reset      >= 1         1.00         1.00         every corner   schematic   R1
+im3_hi                       <= -30 dBc   -39.71       -37.23       ss_hot         model       R1
+model_p1db                   <= 0.5 dB    0.1412       0.1563       ss_cold        model       R1
+model_gain                   <= 0.5 dB    1.3e-04      2.2e-04      ss_cold        model       R1
+model_p1db_lo                <= 0.5 dB    0.1307       0.1896       ss_hot         model       R1
+model_gain_lo                <= 0.5 dB    1.2e-04      2.6e-04      ss_cold        model       R1
+im3_agree                    <= 3 dB      1.01         2.36         ss_cold        model       R1
+logic_bench                  0 failures   0                         no corners     RTL         R1
+logic_reset                  0 unknowns   0                         no corners     RTL         R1
+logic_setup                  >= 0 ns      18.93                     slow and fast  routed      R1
+logic_hold                   >= 0 ns      0.1568                    slow and fast  routed      R1
+logic_route                  0            0                         routed once    routed      R1
+p1db_hi_stretch              >= 10 dBm    10.34                     tt 2.48G       extracted   R1
+im3_1mhz_stretch             <= -35 dBc   -39.99       -37.52       ss_hot         model       R1
 ===========================  ===========  ===========  ===========  =============  ==========  ===
 
 The typical column of a row that sets the frequency is the worst of the three
-frequencies at tt. Every row is met. P1dB keeps 1.08 dB in the high range and
-1.80 dB in the low range at ss_hot, 2.48 GHz, the corner that sets both, and
+frequencies at tt. Every row is met. P1dB keeps 1.06 dB in the high range and
+1.76 dB in the low range at ss_hot, 2.48 GHz, the corner that sets both, and
 both stretch rows are met. The model rows compare the model with the
 transistor sweep of the same corner at 2.44 GHz, and im3_agree compares the
 committed model's IM3 with a two-tone run of the extracted core at the same

@@ -314,7 +314,11 @@ that lists the same cells, unless a note says otherwise.
    still moved by 0.08 dB when its tone started 6 ns earlier (25.27 and
    25.36 dB at tt), so the 12 ns tone decides the gain to about 0.1 dB, and
    gain_agree_hi now reads 0.083 dB at tt where the single deck, whose two
-   copies shared every time step, read 1e-6 dB. The row's limit is 0.5 dB. The power sweeps and the model bench dwell 15 ns a
+   copies shared every time step, read 1e-6 dB. In the clean-clone run of
+   ddf15e6 the rows read at worst 0.26 dB (high range, ss_cold) and 0.23 dB
+   (low range, ss_hot) against their 0.5 dB limit, so half the limit is now
+   taken by the tone's resolution and not by the sequencer. That run took
+   1654 s and 185.3 CPU-minutes. The power sweeps and the model bench dwell 15 ns a
    level in place of 20 ns, which moved P1dB at ss_hot, 2.48 GHz by -0.017 dB
    (high range) and -0.038 dB (low range) for 13% less time, and the idle
    window's breakpoint train ends at 33.6 ns, just past the 30 ns window.

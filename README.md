@@ -40,127 +40,119 @@ over tt and both cap corners.
 ## Results
 
 The table below gives every row of `signoff run` on `signoff/dievra.toml`
-and `signoff/core.toml`, with the typical corner and the worst corner over
-tt, ss_hot, ss_cold and ff_cold (and 2.40, 2.44 and 2.48 GHz where a row sets
-the frequency; tt is the worst over the band). The extracted columns of the
-transistor rows come from the sign-off run of `.ci/run` on a clean clone of
-commit e3e38fa (1845 s on 8 cores). The circuits and the layout have not
-changed since. In that run every bench that instantiates the core runs its
-drawn layout extracted with capacitance only (the bias block and coils stay
-schematics, which is why signoff labels its rows "on the schematic"), and
-`core_gain_hi` runs the core extracted with wire resistance. The schematic
-columns come from one run of the P1dB benches on the schematic core
-(`signoff sim signoff/dievra.toml pout_hi pout_lo --corner
-tt,ss_hot,ss_cold,ff_cold`) at the codes then in use (drain code 3 in both
-ranges), with each level restarted from the operating point and 40 ns of
-settling, before the layout existed; the other rows were not run on the
-schematic at these sizes. In that run `signoff/core.toml` ended
-SIGNOFF PASS, and `signoff/dievra.toml` ended SIGNOFF OPEN: the missed row and
-the open items stand in `signoff/pending`. The ten sequencer rows
-(seq_*), its waits and codes on transistors, are met at every corner and are
-left out of the table; `doc/datasheet.rst` lists them.
+and `signoff/core.toml` from `.ci/run` on a clean clone of commit ddf15e6,
+with an empty HOME, which took 1654 s and 185.3 CPU-minutes (user plus sys)
+on 8 cores, so a 2-core machine needs about 93 minutes for the same
+work. Both configurations ended SIGNOFF PASS, pytest passed and all
+four planted faults were caught. Typical is the tt corner (the worst of 2.40,
+2.44 and 2.48 GHz where a row sets the frequency), and Worst is the worst over
+tt, ss_hot, ss_cold and ff_cold and the band. Every bench that instantiates
+the core runs its drawn layout extracted with capacitance only (the bias
+block and coils stay schematics, which is why signoff labels such rows "on
+the schematic"), and `core_gain_hi` runs the core extracted with wire
+resistance. The model rows fit the real-number model to the extracted
+core's sweep at each corner in the same run, and im3_agree compares the
+committed model of `make model` (`doc/model.rst`) with a two-tone transient
+of the extracted core. The logic rows are the sequencer's self-checking bench
+and reset test in Icarus and the stock OpenROAD flow on sky130hd at 32 MHz,
+timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
 
-The model rows come from `make model` of 2026-12-23 17:48 UTC
-(`doc/model.rst`): the model bench at every corner, which sweeps the
-extracted core at 2.44 GHz in both ranges, fits the real-number model
-(`model/dievra_model.sv`), runs it in Icarus Verilog and checks its IM3
-against one two-tone transient of the extracted core. The logic rows come
-from `signoff sim signoff/dievra.toml logic` and `flow` of 2026-12-23 16:48
-UTC: the self-checking bench and reset test of the sequencer in Icarus, and
-the sequencer through the stock OpenROAD flow on sky130hd at 32 MHz, timed at
-ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
+| Row | Limit | Typical | Worst | Where |
+|---|---|---|---|---|
+| p1db_hi | ≥ 8 dBm | 10.34 | 9.06 | ss_hot 2.48G |
+| p1db_lo | ≥ 4 dBm | 7.26 | 5.76 | ss_hot 2.48G |
+| pae_hi | ≥ 10 % | 15.31 | 12.63 | ss_hot 2.48G |
+| current_ratio | ≤ 0.55  | 0.5430 | 0.5430 | ff_cold |
+| pdc_quiescent | ≤ 70 mW | 68.58 | 68.58 | tt |
+| gain_hi | ≥ 12 dB | 25.61 | 24.41 | ss_hot |
+| s11_hi | ≤ -10 dB | -16.20 | -11.31 | ss_hot |
+| s11_lo | ≤ -10 dB | -18.42 | -12.75 | ss_hot |
+| k_hi | ≥ 1  | 7.50 | 6.82 | ss_cold |
+| delta_hi | ≤ 1  | 0.9538 | 0.9608 | ff_cold |
+| k_lo | ≥ 1  | 8.88 | 8.10 | ss_cold |
+| delta_lo | ≤ 1  | 0.9521 | 0.9593 | ff_cold |
+| function_tt | ≥ 12 dB | 25.27 | 25.27 | tt |
+| function | ≥ 12 dB | 25.27 | 24.00 | ss_hot |
+| function_lo | ≥ 12 dB | 20.83 | 19.51 | ss_hot |
+| startup | ≥ 1  | 1.00 | 1.00 | tt |
+| startup_lo | ≥ 1  | 1.00 | 1.00 | tt |
+| stability_idle | ≤ 1 mV | 1.9e-05 | 1.2e-04 | ss_hot |
+| stability_idle_lo | ≤ 1 mV | 4.7e-06 | 4.6e-05 | ss_hot |
+| gain_agree_hi | ≤ 0.5 dB | 0.0830 | 0.2622 | ss_cold |
+| gain_agree_lo | ≤ 0.5 dB | 0.0216 | 0.2254 | ss_hot |
+| codes_hi | ≥ 1  | 1.00 | 1.00 | tt |
+| codes_lo | ≥ 1  | 1.00 | 1.00 | tt |
+| current_ratio_mismatch | ≤ 0.55  | 0.5430 | 0.5468 | tt sample 1 |
+| gain_hi_mismatch | ≥ 12 dB | 25.61 | 25.46 | tt sample 3 |
+| quiescent_current | ≥ 20 mA | 21.88 | 20.22 | ss_cold |
+| quiescent_current_mismatch | ≥ 20 mA | 21.88 | 20.73 | tt sample 6 |
+| p1db_lo_mismatch | ≥ 4 dBm | 7.26 | 7.07 | tt 2.48G sample 3 |
+| cascode_node | ≤ 1.8 V | 1.17 | 1.24 | ff_cold 2.44G |
+| choke_drop | ≤ 50 mV | 6.56 | 6.93 | ff_cold |
+| predriver_match | ≤ -10 dB | -23.29 | -13.92 | ff_cold |
+| bias_power | ≤ 1 mW | 0.7855 | 0.9523 | ff_cold |
+| knee_overdrive | ≥ 0.5 V | 0.8787 | 0.7407 | ss_cold |
+| knee_m1_saturation | ≥ 0 V | 0.1187 | 8.6e-03 | ss_hot |
+| choke_rdc | ≤ 1.5 ohm | 0.3000 | 0.3000 | tt |
+| loadline_room | ≥ 1  | 1.00 | 1.00 | tt |
+| stress_off_m2_vdg | ≤ 5.5 V |  | 5.13 | ff_cold |
+| core_gain_hi | ≥ 12 dB |  | 22.37 | ss_hot |
+| im3_hi | ≤ -30 dBc | -39.71 | -37.23 | ss_hot |
+| model_p1db | ≤ 0.5 dB | 0.1412 | 0.1563 | ss_cold |
+| model_gain | ≤ 0.5 dB | 1.3e-04 | 2.2e-04 | ss_cold |
+| model_p1db_lo | ≤ 0.5 dB | 0.1307 | 0.1896 | ss_hot |
+| model_gain_lo | ≤ 0.5 dB | 1.2e-04 | 2.6e-04 | ss_cold |
+| im3_agree | ≤ 3 dB | 1.01 | 2.36 | ss_cold |
+| logic_bench | ≤ 0  | 0 | 0 | tt |
+| logic_reset | ≤ 0  | 0 | 0 | tt |
+| logic_setup | ≥ 0 ns | 18.93 | 18.93 | tt |
+| logic_hold | ≥ 0 ns | 0.1568 | 0.1568 | tt |
+| logic_route | ≤ 0  | 0 | 0 | tt |
+| p1db_hi_stretch | ≥ 10 dBm | 10.34 | 10.34 | tt 2.48G |
+| im3_1mhz_stretch | ≤ -35 dBc | -39.99 | -37.52 | ss_hot |
 
-Four planted faults are listed in the configurations: the vbn pull-down on
-the wrong enable (row quiescent_current), the pre-driver mirror drawn with one
-finger of four (row im3_hi through the model's refit; -22.2 dBc at tt in a
-trial run on a patched copy), the range latched while the driver is on (row
-logic_bench) and segment B's drain via stack left out (LVS of the core).
+The high range keeps 1.06 dB and the low range 1.76 dB over their P1dB rows
+at the worst corner, ss_hot at 2.48 GHz (figures of this run; see the table).
+The planted faults are the vbn pull-down on the wrong enable (caught by
+quiescent_current), the pre-driver mirror drawn with one finger of four
+(im3_hi through the model's refit), the range latched while the driver is on
+(logic_bench) and segment B's drain via stack left out (LVS of the core).
 
-| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Where | Status |
-|---|---|---|---|---|---|---|---|
-| p1db_hi | ≥ 8 dBm | 10.58 | 9.31 | 9.92 | 8.69 | ss_hot 2.48G | met |
-| p1db_lo | ≥ 4 dBm | 5.46 | 4.08 | 5.52 | 3.61 | ss_hot 2.48G | missed |
-| pae_hi | ≥ 10 % | 15.82 | 12.77 | 13.82 | 11.57 | ss_hot 2.48G | met |
-| current_ratio | ≤ 0.55 | | | 0.5430 | 0.5431 | ff_cold | met |
-| pdc_quiescent | ≤ 70 mW | | | 68.56 | 68.56 | tt | met |
-| gain_hi | ≥ 12 dB | | | 25.20 | 24.21 | ss_hot | met |
-| s11_hi | ≤ -10 dB | | | -16.22 | -11.32 | ss_hot | met |
-| s11_lo | ≤ -10 dB | | | -17.52 | -12.07 | ss_hot | met |
-| k_hi | ≥ 1 | | | 5.82 | 5.01 | ss_cold | met |
-| delta_hi | ≤ 1 | | | 0.9445 | 0.9525 | ff_cold | met |
-| k_lo | ≥ 1 | | | 8.42 | 7.56 | ss_cold | met |
-| delta_lo | ≤ 1 | | | 0.9458 | 0.9541 | ff_cold | met |
-| function_tt | ≥ 12 dB | | | 24.73 | 24.73 | tt | met |
-| function | ≥ 12 dB | | | 24.73 | 23.57 | ss_hot | met |
-| function_lo | ≥ 12 dB | | | 19.85 | 18.45 | ss_hot | met |
-| startup, startup_lo | ≥ 1 | | | 1 | 1 | every corner | met |
-| stability_idle | ≤ 1 mV | | | 1.0e-4 | 6.1e-4 | ss_hot | met |
-| stability_idle_lo | ≤ 1 mV | | | 2.4e-5 | 2.3e-4 | ss_hot | met |
-| gain_agree_hi | ≤ 0.5 dB | | | 3.8e-6 | 6.3e-6 | ss_hot | met |
-| gain_agree_lo | ≤ 0.5 dB | | | 0.0034 | 0.0066 | ff_cold | met |
-| codes_hi, codes_lo | ≥ 1 | | | 1 | 1 | every corner | met |
-| current_ratio_mismatch | ≤ 0.55 | | | | 0.5458 | tt sample 6 | met |
-| gain_hi_mismatch | ≥ 12 dB | | | | 25.03 | tt sample 6 | met |
-| quiescent_current | ≥ 20 mA | | | 21.87 | 20.22 | ss_cold | met |
-| quiescent_current_mismatch | ≥ 20 mA | | | | 20.68 | tt sample 6 | met |
-| p1db_lo_mismatch | ≥ 4 dBm | | | | 5.38 | tt 2.48G sample 6 | met |
-| cascode_node | ≤ 1.8 V | | | 1.14 | 1.22 | ff_cold | met |
-| stress_off_m2_vdg | ≤ 5.5 V | | | | 5.39 | ff_cold, low range, 40 - j30 ohm | met |
-| choke_drop | ≤ 50 mV | | | 32.8 | 34.6 | ff_cold | met |
-| predriver_match | ≤ -10 dB | | | -21.7 | -13.9 | ff_cold | met |
-| bias_power | ≤ 1 mW | | | 0.786 | 0.952 | ff_cold | met |
-| knee_overdrive (schematic) | ≥ 0.5 V | 0.879 | 0.741 | | | ss_cold | met |
-| knee_m1_saturation (schematic) | ≥ 0 V | 0.119 | 0.0087 | | | ss_hot | met |
-| choke_rdc | ≤ 1.5 ohm | | | 1.5 | 1.5 | tt | met |
-| loadline_room | ≥ 1 | | | 1 (schematic core) | 1 | tt | met |
-| core_gain_hi (core.toml) | ≥ 12 dB | | | 22.00 | 20.25 | ss_hot | met |
-| im3_hi (model) | ≤ -30 dBc | | | -39.27 | -36.35 | ss_hot | met |
-| model_p1db (model) | ≤ 0.5 dB | | | 0.151 | 0.151 | tt | met |
-| model_gain (model) | ≤ 0.5 dB | | | 7.0e-5 | 1.4e-4 | ss_cold | met |
-| model_p1db_lo (model) | ≤ 0.5 dB | | | 0.114 | 0.126 | ff_cold | met |
-| model_gain_lo (model) | ≤ 0.5 dB | | | 5.1e-5 | 7.2e-5 | ss_cold | met |
-| im3_agree (model against extracted) | ≤ 3 dB | | | 0.84 | 2.37 | ss_cold | met |
-| logic_bench, logic_reset (RTL) | 0 | | | 0, 0 | | no corners | met |
-| logic_setup, logic_hold (routed) | ≥ 0 ns | | | 19.05, 0.158 | | slow and fast | met |
-| logic_route (routed) | 0 | | | 0 | | | met |
-| p1db_hi_stretch | ≥ 10 dBm | 10.58 | | 9.92 | | tt 2.48G | missed (stretch) |
-| im3_1mhz_stretch (model) | ≤ -35 dBc | | | -39.60 | -36.61 | ss_hot | met (stretch) |
-
-The knee rows come from the bias bench on the schematic blocks at each corner
-(`signoff sim signoff/dievra.toml bias`, 2026-12-23 19:20 UTC): a copy of
-segment A with its drain held at the 0.5 V knee carries twice its quiescent
-current, and the bench prints M2's overdrive and M1's margin above its
-saturation voltage there.
+The knee rows hold a copy of segment A with its drain at the 0.5 V knee and
+twice its quiescent current (bias bench, schematic blocks). The row
+stress_off_m2_vdg comes from the stress bench at ff_cold (`doc/stress.rst`):
+into a 2:1 load at four phases with the drive at P1dB plus 3 dB, the off
+segment's M2 in the low range sees 5.13 V from drain to gate against the
+5.5 V gate rating of the 5 V device, the only device class within 10% of its
+rating.
 
 Every transistor row above sees the core extracted with capacitance only.
-Scratch runs of the P1dB decks on the core extracted with wire resistance
-(ss_hot, 2.48 GHz, KLU solver) give 7.42 dBm in the high range, below its
-8 dBm row, and 2.16 dBm in the low range (design notes 3.13). Magic's netlist
-adds every MOS terminal's contacts to the resistance that the kit's models
-already hold, and with those contacts shorted by `scripts/short_contacts.py`
-the same runs give 7.84 and 2.52 dBm (design notes 3.20). Both are open items
-of `signoff/pending`.
+Magic's "rc" netlist adds every MOS terminal's contacts to the resistance
+that the kit's models already hold (`doc/layout_notes.rst`, section 3.1).
+With those contacts joined to their wiring by `scripts/short_contacts.py`,
+scratch runs at the sequencer's codes, ss_hot, 2.48 GHz give 8.38 dBm of
+P1dB in the high range and 5.04 dBm in the low range, against 9.10 and
+5.77 dBm with capacitance only (design notes 3.22). No row judges the wiring
+resistance yet, and the item stands in `signoff/pending`.
 
-The row stress_off_m2_vdg comes from the stress bench at ff_cold
-(`doc/stress.rst`, made by `python3 scripts/stress_record.py`): into a 2:1 load
-at four phases with the drive at P1dB plus 3 dB, the off segment's M2 in the
-low range reaches 5.39 V from drain to gate against the 5.5 V rating of the
-5 V device (design notes 3.21).
+The sequencer's codes are drain code 3 and port code 2 in the high range,
+and drain code 3 and port code 1 in the low range. The loadline search on
+the extracted core closes the intrinsic loop at drain code 4 at tt, 2.44 GHz
+and at drain code 3 at ss_hot and at 2.48 GHz (`doc/loadline.rst`), and its
+port code sits at the bank's ends, since both Cripps lines lie outside the
+port bank's 98 to 108 ohm (design notes 3.19). The resistances sit below
+the specification's 180 and 360 ohm because the Q 10 coils lose 3 dB or
+more where the port capacitance takes the resistance up to those values, as
+the design review records (section 7 of `doc/design_review.rst`).
 
-The loadline bench (row loadline_room) runs the schematic core; its search
-over corners and band edges is recorded in `doc/loadline.rst`. One run on the
-extracted core at tt, 2.44 GHz is recorded in `doc/loadline_drawn.rst`: the
-high range's line does not close at drain code 0 unless the low range's port
-section is on. On the extracted core the best codes lie lower, so the sequencer's codes were set by
-the extracted core's worst-case P1dB: drain code 0 and port code 1 in the high
-range, drain code 0 and port code 2 in the low range (design notes 3.6 and
-3.10). The resistances sit below the specification's 180 and 360 ohm because
-the Q 10 coils and the 0.55 current bound leave no P1dB margin at those values,
-as the design review records.
-
-The drawn core is 426.7 by 191.3 um (`doc/img/core_layout.png`, made by
+The drawn core is 372.3 by 191.3 um (`doc/img/core_layout.png`, made by
 `make layout-png`). It passes KLayout's and Magic's DRC and the netgen LVS in
 `signoff/core.toml`.
+
+The records `doc/sweep.rst`, `doc/sparams.rst` and `doc/drive_split.rst`
+were made on the previous output network (30 nH choke, 5 nH coil, a 2.6 pF
+port section) and have not been rerun on this one; the sign-off run above
+covers the same rows at every corner and band edge.
 
 ## Tools
 
