@@ -139,7 +139,7 @@ R5    ``make plots`` of 2026-12-24 05:15 UTC (``scripts/plots.py``): pout_hi and
 R7    Scratch runs of 2026-12-24 on the drawn core, named where used: the transfer run and
       the pout decks on the core extracted with wire resistance and its MOS contacts
       joined to their wiring (design notes 3.19 and 3.22).
-R8    ``make network`` of 2026-12-24 04:52 UTC (``doc/network.rst``): the output network
+R8    ``make network`` of 2026-12-24 04:51 UTC (``doc/network.rst``): the output network
       at tt, ss_hot and ff_cold on the extracted core.
 ====  =======================================================================================
 

@@ -323,6 +323,15 @@ that lists the same cells, unless a note says otherwise.
    (high range) and -0.038 dB (low range) for 13% less time, and the idle
    window's breakpoint train ends at 33.6 ns, just past the 30 ns window.
 
+2.20 Vector elements and CPU time lost in the control language
+   The network bench first printed its rows with ``$&gn[0]``, which ngspice
+   expands to nothing in an echo line and then reports as no such variable,
+   so the bench read no rows and failed. Each element is now copied to a
+   scalar with ``let`` before the echo. The CPU time that .ci/run prints came
+   out as zero at first, because ``times`` in a pipe runs in a subshell that
+   has waited for no process. The script now writes ``times`` to a file from
+   its own shell and reads that.
+
 3. Corners and the drawn core
 -----------------------------
 
@@ -593,6 +602,9 @@ that lists the same cells, unless a note says otherwise.
    would then sit near vcas less M2's threshold, so the off M1's Vds must be
    checked by the same bench. No change has been made in ip/ yet, and the row
    stress_off_m2_vdg holds the figure at ff_cold.
+   After the re-plan of note 3.16 the same bench (doc/stress.rst, run of
+   2026-12-24 04:30 UTC) gives 5.13 V, 93% of the rating, the low range's
+   smaller swing into about 104 ohm, and no other class moved above 90%.
 
 3.22 P1dB with the wiring resistance after the re-plan
    The own check of note 3.20 was run on the redrawn core at the sequencer's
