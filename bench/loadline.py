@@ -3,6 +3,7 @@
 # bench/loadline.py          bank code search on the intrinsic loadline
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -312,29 +313,54 @@ def search_range(folder, name, freq, codes):
     return best, room, len(trials), {}
 
 
-def neighbour_trials(codes, amp):
-    """The sequencer's codes first, then each one-LSB neighbour inside the banks."""
-    dbank, pbank = codes
-    steps = {"dbank_down": (-1, 0), "dbank_up": (1, 0), "pbank_down": (0, -1), "pbank_up": (0, 1)}
-    trials = {"chosen": Trial(dbank, pbank, amp)}
-    for label, (step_d, step_p) in steps.items():
-        if 0 <= dbank + step_d < 1 << DBANK_BITS and 0 <= pbank + step_p < 1 << PBANK_BITS:
-            trials[label] = Trial(dbank + step_d, pbank + step_p, amp)
-    return trials
+def drain_room(loops, sequencer_code, top=(1 << DBANK_BITS) - 1):
+    """Room of the intrinsic loop's closure over the drain bank: the least of its
+    distance from either end of the bank and of 2 less its distance from the
+    sequencer's drain code. Below 1 where the least loop sits at an end code or
+    two or more codes from the sequencer's."""
+    if set(loops) != set(range(top + 1)):
+        missing = sorted(set(range(top + 1)) - set(loops))
+        raise BenchError(f"drain codes {missing or sorted(set(loops) - set(range(top + 1)))}"
+                         f" missing from the loop table or outside the bank")
+    for code, loop in loops.items():
+        if not isinstance(loop, (int, float)) or not math.isfinite(loop) or loop < 0:
+            raise BenchError(f"drain code {code}: loop {loop!r} is not a finite area")
+    if not 0 <= sequencer_code <= top:
+        raise BenchError(f"sequencer drain code {sequencer_code} lies outside the bank")
+
+    closure = min(loops, key=lambda code: (loops[code], abs(code - sequencer_code)))
+    return closure, min(closure, top - closure, 2 - abs(closure - sequencer_code))
+
+
+def least_room(rooms):
+    """The least room of the ranges; a range without a number fails."""
+    if not rooms:
+        raise BenchError("no range gave a room")
+    for name, room in rooms.items():
+        if not isinstance(room, int):
+            raise BenchError(f"{name}: room {room!r} is not a code count")
+    return min(rooms.values())
+
+
+def code_trials(codes, amp):
+    """Every drain code at the sequencer's port code."""
+    pbank = codes[1]
+    return {f"d{code}": Trial(code, pbank, amp) for code in range(1 << DBANK_BITS)}
 
 
 def check_range(folder, name, freq, codes):
-    # The line at the sequencer's codes and at their neighbours, on the drive
-    # that swings the current at those codes
-    top_d = (1 << DBANK_BITS) - 1
-    top_p = (1 << PBANK_BITS) - 1
+    # The loop over the whole drain bank, on the drive that swings the current
+    # at the sequencer's codes
     amp = drive_for_swing(folder, name, freq, codes)
-    trials = neighbour_trials(codes, amp)
+    trials = code_trials(codes, amp)
     simulate(folder, f"{name}_codes", RANGES[name]["seg_en1"], list(trials.values()), freq)
 
-    chosen = trials.pop("chosen")
-    room = min(chosen.dbank, top_d - chosen.dbank, chosen.pbank, top_p - chosen.pbank)
-    return chosen, room, len(trials) + 1, {label: trial.line.loop for label, trial in trials.items()}
+    loops = {trial.dbank: trial.line.loop for trial in trials.values()}
+    closure, room = drain_room(loops, codes[0])
+    chosen = trials[f"d{codes[0]}"]
+    printed = {label: trial.line.loop for label, trial in trials.items()}
+    printed["closure"] = closure
+    return chosen, room, len(trials), printed
 
 
 # ----------------------------------------------------------------------------
@@ -371,7 +397,7 @@ def main():
         print(f"loadline: error: {error}", file=sys.stderr)
         return 1
 
-    for name, (best, room, runs, neighbours) in results.items():
+    for name, (best, room, runs, extra) in results.items():
         line = best.line
         figures = {
             f"dbank_{name}":    best.dbank,
@@ -385,11 +411,12 @@ def main():
             f"drive_{name}_mv": best.amp * 1e3,
             f"runs_{name}":     runs,
         }
-        for label, loop in neighbours.items():
-            figures[f"loop_{name}_{label}"] = loop
+        for label, value in extra.items():
+            key = f"{label}_{name}" if label == "closure" else f"loop_{name}_{label}"
+            figures[key] = value
         for key, value in figures.items():
             print(f"{key:<22} = {value:.6g}")
-    print(f"{'code_room':<22} = {min(room for _, room, _, _ in results.values())}")
+    print(f"{'code_room':<22} = {least_room({name: result[1] for name, result in results.items()})}")
     return 0
 
 

@@ -6,6 +6,7 @@
 import argparse
 import cmath
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -28,7 +29,7 @@ class SplitError(Exception):
 def schematic_runs(corner, freq):
     out = ROOT / "build" / "records" / "drive_split"
     command = ["signoff", "sim", "signoff/dievra.toml", "pout_hi", "pout_lo", "--corner", corner,
-               "--at", f"freq={freq}", "--schematic", "--samples", "0", "--out", str(out), "-j", "2"]
+               "--at", f"freq={freq}", "--schematic", "--samples", "0", "--out", os.path.relpath(out, ROOT), "-j", "2"]
     subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     runs = {}
     for bench in ("pout_hi", "pout_lo"):

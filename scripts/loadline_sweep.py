@@ -4,8 +4,8 @@
 # ============================================================================
 
 import argparse
-import os
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -37,7 +37,7 @@ def knee_volts():
 def run_bench(config, bench, corner, edge):
     out = ROOT / "build" / "records" / f"{bench}.{corner}.{edge}"
     command = ["signoff", "sim", config, bench, "--corner", corner, "--at", f"freq={edge}",
-               "--out", str(out), "-j", "1"]
+               "--out", os.path.relpath(out, ROOT), "-j", "1"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = run.stdout + run.stderr
 

@@ -6,6 +6,7 @@
 import argparse
 import datetime
 import math
+import os
 import re
 import subprocess
 import sys
@@ -51,7 +52,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 def run_bench(out, cores, name="model"):
     command = ["signoff", "sim", "signoff/dievra.toml", name, "--corner", ",".join(CORNERS),
-               "--samples", "0", "--out", str(out), "-j", str(cores)]
+               "--samples", "0", "--out", os.path.relpath(out, ROOT), "-j", str(cores)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "signoff_sim.log").write_text(result.stdout + result.stderr)
     runs = {}

@@ -47,7 +47,7 @@ def parse(output, bench):
 
 def run(config, bench, corners, at, out, cores):
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners),
-               "--samples", "0", "--out", str(out), "-j", str(cores)]
+               "--samples", "0", "--out", os.path.relpath(out, ROOT), "-j", str(cores)]
     if at:
         command += ["--at", f"freq={','.join(at)}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

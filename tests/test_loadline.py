@@ -267,16 +267,86 @@ def test_sequencer_codes_missing_file_fails(tmp_path):
         bench.sequencer_codes(tmp_path / "none.inc")
 
 
-def test_neighbours_inside_banks():
+def test_code_trials_cover_the_drain_bank():
     bench = bench_module()
-    trials = bench.neighbour_trials((5, 2), 0.1)
+    trials = bench.code_trials((5, 2), 0.1)
     assert {label: (trial.dbank, trial.pbank) for label, trial in trials.items()} == {
-        "chosen": (5, 2), "dbank_down": (4, 2), "dbank_up": (6, 2), "pbank_down": (5, 1), "pbank_up": (5, 3)}
+        f"d{code}": (code, 2) for code in range(8)}
 
 
-def test_neighbours_at_bank_ends_dropped():
+# ----------------------------------------------------------------------------
+# Room of the loop's closure
+# ----------------------------------------------------------------------------
+
+def loop_table(closure, depth=0.01):
+    """A loop area that falls by 0.02 a code towards its closure."""
+    return {code: depth + 0.02 * abs(code - closure) for code in range(8)}
+
+
+@pytest.mark.parametrize("closure, room", [(3, 2), (2, 1), (4, 1)])
+def test_closure_at_or_next_to_sequencer_code_passes(closure, room):
     bench = bench_module()
-    low = bench.neighbour_trials((0, 0), 0.1)
-    high = bench.neighbour_trials((7, 3), 0.1)
-    assert set(low) == {"chosen", "dbank_up", "pbank_up"}
-    assert set(high) == {"chosen", "dbank_down", "pbank_down"}
+    assert bench.drain_room(loop_table(closure), 3) == (closure, room)
+
+
+@pytest.mark.parametrize("closure", [0, 7])
+def test_closure_at_bank_end_fails(closure):
+    bench = bench_module()
+    # the sequencer's code sits next to the end, so only the end can fail it
+    sequencer = 1 if closure == 0 else 6
+    found, room = bench.drain_room(loop_table(closure), sequencer)
+    assert found == closure and room < 1
+
+
+@pytest.mark.parametrize("closure", [1, 5])
+def test_closure_two_codes_away_fails(closure):
+    bench = bench_module()
+    found, room = bench.drain_room(loop_table(closure), 3)
+    assert found == closure and room < 1
+
+
+def test_loop_falling_towards_an_end_fails():
+    bench = bench_module()
+    loops = {code: 0.2 - 0.02 * code for code in range(8)}
+    assert bench.drain_room(loops, 6) == (7, 0)
+
+
+def test_closure_is_the_least_loop_not_the_sequencer_code():
+    bench = bench_module()
+    loops = loop_table(3)
+    loops[6] = 0.001
+    assert bench.drain_room(loops, 3) == (6, -1)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda loops: loops.pop(7),
+    lambda loops: loops.update({8: 0.1}),
+    lambda loops: loops.update({2: float("nan")}),
+    lambda loops: loops.update({2: -0.1}),
+    lambda loops: loops.update({2: "0.1"}),
+])
+def test_bad_loop_table_fails(edit):
+    bench = bench_module()
+    loops = loop_table(3)
+    edit(loops)
+    with pytest.raises(bench.BenchError):
+        bench.drain_room(loops, 3)
+
+
+def test_sequencer_code_outside_bank_fails():
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.drain_room(loop_table(3), 8)
+
+
+@pytest.mark.parametrize("rooms", [{"hi": 2, "lo": 0}, {"lo": 0, "hi": 2}])
+def test_least_room_in_both_orders(rooms):
+    bench = bench_module()
+    assert bench.least_room(rooms) == 0
+
+
+@pytest.mark.parametrize("rooms", [{}, {"hi": 1, "lo": None}])
+def test_least_room_without_figures_fails(rooms):
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.least_room(rooms)
