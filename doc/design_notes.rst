@@ -332,6 +332,24 @@ that lists the same cells, unless a note says otherwise.
    has waited for no process. The script now writes ``times`` to a file from
    its own shell and reads that.
 
+2.21 A loadline row that could not fail
+   The row loadline_room took the distance of the sequencer's codes from the
+   ends of their banks, which is 1 for drain code 3 and port codes 2 and 1
+   whatever the circuit does, and the loops at the codes and their
+   neighbours were printed and judged by nothing. The bench now simulates the
+   intrinsic loop at every drain code at the sequencer's port code, takes the
+   code of the least loop as the closure, and prints the least of the
+   closure's distance from either end of the bank and 2 less its distance
+   from the sequencer's drain code, so the row fails where the closure sits at
+   an end code or two codes from the sequencer's. Its tests give it loop
+   tables that close at each end, two codes away and at the sequencer's code.
+   ``signoff sim signoff/dievra.toml loadline --corner tt`` on the drawn core
+   extracted with capacitance (before the drain bank's sections were split,
+   with the port code's neighbours still simulated) closed both ranges at
+   drain code 4 (loops 0.009 and 0.002 against 0.056 and 0.077 at code 3),
+   so the room is 1. It took 14.4 CPU-minutes. The port code's
+   neighbours are no longer simulated, which saves two trials a range.
+
 3. Corners and the drawn core
 -----------------------------
 
