@@ -49,11 +49,19 @@ build/ctrl/codes.inc: rtl/ctrl.sv scripts/codes_inc.py
 
 test: build
 	python3 -m pytest -q tests
-	@status=0; \
+	@# Configurations run side by side, so the wired core's long sweeps start
+	@# with the rest; each log is printed as its run ends, in file order.
+	@status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    signoff run -v $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    config=$${entry#*:}; \
 	    echo "--- signoff run -v $$config"; \
-	    signoff run -v $$config || status=1; \
+	    cat build/signoff_$$(basename $$config .toml).log; \
 	done; \
 	echo "--- signoff/pending"; \
 	cat signoff/pending; \
