@@ -17,6 +17,7 @@
 set num_threads=1
 option noinit
 save v(rf_out) v(vdd) i(vdd) v(vdd_pa) i(vpa) v(xdut.drain) v(xdut.xcore.xseg_a_x)
+save v(xdut.xcore.xdb0_mid) v(xdut.xcore.xdb1_mid) v(xdut.xcore.xdb2_mid) v(xdut.xcore.xdb0_bp) v(xdut.xcore.xdb1_bp) v(xdut.xcore.xdb2_bp)
 
 * ----------------------------------------------------------------------------
 * Power sweep
@@ -84,6 +85,19 @@ while level < 10
     let drain_min = dmin
     let drain_max = dmax
     let node_max = xmax
+    * worst plate pair of the drain bank, either MIM of any section
+    let mim = abs(v(xdut.drain) - v(xdut.xcore.xdb0_mid))
+    let e = abs(v(xdut.xcore.xdb0_mid) - v(xdut.xcore.xdb0_bp))
+    let mim = (mim + e + abs(mim - e))/2
+    let e = abs(v(xdut.drain) - v(xdut.xcore.xdb1_mid))
+    let mim = (mim + e + abs(mim - e))/2
+    let e = abs(v(xdut.xcore.xdb1_mid) - v(xdut.xcore.xdb1_bp))
+    let mim = (mim + e + abs(mim - e))/2
+    let e = abs(v(xdut.drain) - v(xdut.xcore.xdb2_mid))
+    let mim = (mim + e + abs(mim - e))/2
+    let e = abs(v(xdut.xcore.xdb2_mid) - v(xdut.xcore.xdb2_bp))
+    let mim = (mim + e + abs(mim - e))/2
+    meas tran mim_max MAX mim from=$&t1 to=$&tnext
     break
   end
   let count = count + 1
@@ -110,6 +124,7 @@ if found = 1
   echo "drain_min_v = $&drain_min"
   echo "drain_max_v = $&drain_max"
   echo "cascode_max_v = $&node_max"
+  echo "mim_max_v = $&mim_max"
 else
   echo "no 1 dB compression below 10 dBm input"
 end

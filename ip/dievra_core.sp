@@ -25,11 +25,15 @@ Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=96  nf2=72
 
 * Drain bank, binary steps of about 0.055 pF
 * The output devices and their wiring hold 0.75 pF on their own, so the bank
-* only trims. Each switch's off capacitance is about 0.24 of its MIM, which
-* keeps the all-off baseline near 0.09 pF at an on-section Q of about 12.
-Xdb0 dtune en_d0 en_d0_b vss dievra_capsw side=5.9  nfs=4
-Xdb1 dtune en_d1 en_d1_b vss dievra_capsw side=8.3  nfs=7
-Xdb2 dtune en_d2 en_d2_b vss dievra_capsw side=11.7 nfs=14
+* only trims. Each switch's off capacitance is about 0.24 of its MIM pair,
+* which keeps the all-off baseline near 0.09 pF at an on-section Q of about
+* 12. An on section holds the drain's DC and swing, up to 6 V at ff_cold into
+* a 2:1 load, so each section is a pair of MIMs in series.
+Xdb0 dtune en_d0 en_d0_b vss dievra_capsw_stack side=8.42  nfs=4
+Xdb1 dtune en_d1 en_d1_b vss dievra_capsw_stack side=11.82 nfs=7
+Xdb2 dtune en_d2 en_d2_b vss dievra_capsw_stack side=16.62 nfs=14
+* db0 to db2: sides give 0.148, 0.288 and 0.565 pF a MIM at 2 fF/um2 and
+* 0.19 fF/um of edge, twice the 0.074, 0.144 and 0.283 pF of the single MIMs
 
 * DC block to the series coil
 XCblk dtune coil sky130_fd_pr__cap_mim_m3_1 W=70 L=70

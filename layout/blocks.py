@@ -169,8 +169,12 @@ CAPSW_ROW = 14.0
 CAPSW_FINGERS = 34
 
 
-def capsw(d, ox, oy, side, nfs, ms_l, rb_l):
-    """dievra_capsw at (ox, oy): switch rows at the bottom, the MIM above."""
+def capsw(d, ox, oy, side, nfs, ms_l, rb_l, rm_l=None):
+    """dievra_capsw at (ox, oy): switch rows at the bottom, the MIM above.
+
+    With rm_l it draws dievra_capsw_stack: a second MIM above the first and
+    the middle node's resistor above Rb.
+    """
     d.at(ox, oy)
     nfs = int(round(nfs))
     rows = max(1, math.ceil(nfs / CAPSW_FINGERS))
@@ -235,12 +239,33 @@ def capsw(d, ox, oy, side, nfs, ms_l, rb_l):
     cap = d.mim(x0, cy, side, side)
     plate_top = max(cy + side + 0.2, upper[3] - 0.2)
     d.box("m3", 2.0, 1.0, max(x_end + 0.3, x0 + side + 0.2), plate_top)
+    height = plate_top
+
+    if rm_l:
+        # upper MIM on its own middle-node plate
+        ym = cy + side + 1.5
+        cy_upper = ym + 2.6
+        cap = d.mim(x0, cy_upper, side, side)
+        d.box("m3", 0.3, ym, x0 + side + 0.2, cy_upper + side + 0.2)
+
+        # lower MIM's top plate down onto the middle plate, clear of the upper capm
+        d.box("m4", x0 + 0.8, cy + side - 1.0, x0 + side - 0.8, ym + 1.6)
+        d.cut_array("via3", x0 + 1.0, ym + 0.3, x0 + side - 1.0, ym + 1.3, pitch=0.4)
+
+        # middle-node resistor above Rb, its lower end on Rb's upper end
+        rm_y = upper[3] + 0.03 + 1.0 + 0.4 + 2.08
+        rm_lower, rm_upper = d.res_hpo(0.5, rm_y, 0.35, rm_l)
+        d.box("m1", rx - 0.125, upper[3] - 0.1, rx + 0.125, rm_lower[1] + 0.1)
+        d.via("m1", "m3", rx - 0.1, rm_upper[3] - 0.6, rx + 0.1, rm_upper[3] - 0.4)
+        d.box("m3", 0.3, ym, 1.05, rm_upper[3] - 0.2)
+        height = max(cy_upper + side + 0.2, rm_upper[3])
+
     d.at(0, 0)
     t = cap["top"]
     return {"en_pa": (ox + 3.2, oy), "en_pa_b": (ox + rx, oy),
             "vss": (ox + x_end + 0.8, oy + 1.0, ox + x_end + 3.3, oy + top_row - CAPSW_ROW + 1.5),
             "top": (ox + t[0], oy + t[1], ox + t[2], oy + t[3]),
-            "width": x_end + 3.8, "height": plate_top}
+            "width": x_end + 3.8, "height": height}
 
 
 # ----------------------------------------------------------------------------

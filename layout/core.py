@@ -25,13 +25,14 @@ OUT = ROOT / "build" / "layout" / "dievra_core.gds"
 # ----------------------------------------------------------------------------
 
 SUBCKTS = read_subckts(*(ROOT / "ip" / f"dievra_{name}.sp"
-                         for name in ("core", "predriver", "segment", "capsw", "shifter")))
+                         for name in ("core", "predriver", "segment", "capsw", "capsw_stack",
+                                      "shifter")))
 CORE = sizes(SUBCKTS, "dievra_core")
 SEGMENT = {seg: sizes(SUBCKTS, "dievra_segment",
                       {"nf1": CORE[f"Xseg_{seg}"]["nf1"], "nf2": CORE[f"Xseg_{seg}"]["nf2"]})
            for seg in ("a", "b")}
 SHIFTER = {k: (v["w"], v["l"]) for k, v in sizes(SUBCKTS, "dievra_shifter").items()}
-CAPSW = {name: sizes(SUBCKTS, "dievra_capsw",
+CAPSW = {name: sizes(SUBCKTS, CORE[name]["model"],
                      {"side": CORE[name]["side"], "nfs": CORE[name]["nfs"]})
          for name in ("Xdb0", "Xdb1", "Xdb2", "Xpb0", "Xpb1")}
 PREDRIVER = sizes(SUBCKTS, "dievra_predriver")
@@ -290,7 +291,8 @@ def main():
     for name in ("Xdb0", "Xdb1", "Xdb2", "Xpb0", "Xpb1"):
         s = CORE[name]
         c = CAPSW[name]
-        pins = capsw(d, x, BANK_Y, s["side"], s["nfs"], c["XMs"]["l"], c["XRb"]["l"])
+        rm_l = c["XRm"]["l"] if "XRm" in c else None
+        pins = capsw(d, x, BANK_Y, s["side"], s["nfs"], c["XMs"]["l"], c["XRb"]["l"], rm_l)
         banks[name] = pins
         en, en_b = s["nodes"][1:3]
         to_consumer(en, pins["en_pa"][0], pins["en_pa"][1] + 0.5)
