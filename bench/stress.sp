@@ -1,4 +1,4 @@
-* stress: worst terminal voltages of each device class into a 2:1 load
+* stress: worst terminal voltages of each device and capacitor class into a 2:1 load
 * ============================================================================
 * stress.sp                  device stress into a 2:1 load, both ranges
 * ============================================================================
@@ -15,13 +15,13 @@
 .options klu
 
 * Available input power, P1dB into 50 ohm plus 3 dB at ff_cold, 2.44 GHz.
-* pout_hi: P1dB 11.824 dBm at 26.607 dB small-signal gain, so -13.783 dBm in.
-* pout_lo: P1dB 8.687 dBm at 22.008 dB small-signal gain, so -12.321 dBm in.
+* pout_hi: P1dB 11.746 dBm at 26.618 dB small-signal gain, so -13.871 dBm in.
+* pout_lo: P1dB 8.681 dBm at 22.022 dB small-signal gain, so -12.341 dBm in.
 * Both from signoff sim signoff/dievra.toml pout_hi --corner ff_cold --at
-* freq=2.44G --samples 0, and the same for pout_lo, of 2026-12-24 04:27 UTC on
+* freq=2.44G --samples 0, and the same for pout_lo, of 2026-12-24 17:38 UTC on
 * the extracted core (capacitance only) at the sequencer's codes.
-.csparam pin_hi = -10.783
-.csparam pin_lo = -9.321
+.csparam pin_hi = -10.871
+.csparam pin_lo = -9.341
 
 .csparam f0 = {freq}
 .csparam settle = 30n
@@ -40,14 +40,18 @@ save v(xdut.xcore.xdb0_bp) v(xdut.xcore.xdb1_bp) v(xdut.xcore.xdb2_bp)
 save v(xdut.xcore.xpb0_bp) v(xdut.xcore.xpb1_bp)
 save v(xdut.xcore.en_d0) v(xdut.xcore.en_d1) v(xdut.xcore.en_d2)
 save v(xdut.xcore.en_p0) v(xdut.xcore.en_p1)
+save v(xdut.xcore.xdb0_mid) v(xdut.xcore.xdb1_mid) v(xdut.xcore.xdb2_mid)
+save v(rf_in) v(xdut.coil) v(xdut.xcore.rfd) v(xdut.xcore.xpre_g)
+save v(xdut.xcore.xseg_a_g1) v(xdut.xcore.xseg_b_g1)
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 * Every figure is kept as a worst maximum, and the lowest bank drain voltage
 * is kept negated. Figures of the off segment stay at -9 in the high range.
-set names = ( m2_on_vds_v m2_on_vdg_v m2_on_vgs_v m2_off_vds_v m2_off_vdg_v m2_off_vgs_v m2_off_vsg_v m1_vds_v bank_vds_v bank_vdg_v bank_vgs_v bank_drain_min_v port_peak_v sp_off_vgs_v settle_drift_pct )
-let signs = vector(15)*0 + 1
+* The MIM figures are magnitudes across the plates.
+set names = ( m2_on_vds_v m2_on_vdg_v m2_on_vgs_v m2_off_vds_v m2_off_vdg_v m2_off_vgs_v m2_off_vsg_v m1_vds_v bank_vds_v bank_vdg_v bank_vgs_v bank_drain_min_v port_peak_v sp_off_vgs_v settle_drift_pct mim_db_on_upper_v mim_db_on_lower_v mim_db_off_upper_v mim_db_off_lower_v mim_pb_v mim_cblk_v mim_cc_v mim_cg_v mim_cin_v )
+let signs = vector(24)*0 + 1
 let signs[11] = -1
 
 let period = 1/f0
@@ -93,7 +97,7 @@ foreach range 0 1
   stop when time > $&first
   tran $&step $&tlimit 0 $&step
   let tnext = settle + 2*window
-  let worst = vector(15)*0 - 9
+  let worst = vector(24)*0 - 9
   set ltag = zcap
 
   foreach load 0 1 2 3
@@ -105,7 +109,7 @@ foreach range 0 1
     let xb = v(xdut.xcore.xseg_b_x)
     let ga = v(xdut.xcore.xseg_a_g2)
     let gb = v(xdut.xcore.xseg_b_g2)
-    let fig = vector(15)*0 - 9
+    let fig = vector(24)*0 - 9
 
     * output devices
     let e = d - xa
@@ -147,16 +151,19 @@ foreach range 0 1
       if $section = 0
         let bp = v(xdut.xcore.xdb0_bp)
         let en = v(xdut.xcore.en_d0)
+        let mid = v(xdut.xcore.xdb0_mid)
         set stag = db0
       end
       if $section = 1
         let bp = v(xdut.xcore.xdb1_bp)
         let en = v(xdut.xcore.en_d1)
+        let mid = v(xdut.xcore.xdb1_mid)
         set stag = db1
       end
       if $section = 2
         let bp = v(xdut.xcore.xdb2_bp)
         let en = v(xdut.xcore.en_d2)
+        let mid = v(xdut.xcore.xdb2_mid)
         set stag = db2
       end
       if $section = 3
@@ -178,8 +185,50 @@ foreach range 0 1
       let fig[9] = (fig[9] + s2 + abs(fig[9] - s2))/2
       let fig[10] = (fig[10] + s3 + abs(fig[10] - s3))/2
       let fig[11] = (fig[11] - s4 + abs(fig[11] + s4))/2
-      echo "stress $tag $ltag $stag drain_min_v $&s4 drain_max_v $&s1 vdg_max_v $&s2"
+      set state = off
+      if s3 > 1
+        set state = on
+      end
+
+      * section MIMs: the drain pair's upper and lower plates, or the port MIM
+      if $section < 3
+        let e = abs(d - mid)
+        meas tran u1 MAX e from=$&t1 to=$&t2
+        let e = abs(mid - bp)
+        meas tran u2 MAX e from=$&t1 to=$&t2
+        if s3 > 1
+          let fig[15] = (fig[15] + u1 + abs(fig[15] - u1))/2
+          let fig[16] = (fig[16] + u2 + abs(fig[16] - u2))/2
+        else
+          let fig[17] = (fig[17] + u1 + abs(fig[17] - u1))/2
+          let fig[18] = (fig[18] + u2 + abs(fig[18] - u2))/2
+        end
+        echo "stress $tag $ltag $stag drain_min_v $&s4 drain_max_v $&s1 vdg_max_v $&s2 $state mim_v $&u1 $&u2"
+      else
+        let e = abs(v(rf_out) - bp)
+        meas tran u1 MAX e from=$&t1 to=$&t2
+        let fig[19] = (fig[19] + u1 + abs(fig[19] - u1))/2
+        echo "stress $tag $ltag $stag drain_min_v $&s4 drain_max_v $&s1 vdg_max_v $&s2 $state mim_v $&u1"
+      end
     end
+
+    * Cblk, both Cc, both Cg and the pre-driver's Cin
+    let e = abs(d - v(xdut.coil))
+    meas tran q1 MAX e from=$&t1 to=$&t2
+    let e = abs(v(xdut.xcore.xseg_a_g1) - v(xdut.xcore.rfd))
+    meas tran q2 MAX e from=$&t1 to=$&t2
+    let e = abs(v(xdut.xcore.xseg_b_g1) - v(xdut.xcore.rfd))
+    meas tran q3 MAX e from=$&t1 to=$&t2
+    let e = abs(ga)
+    meas tran q4 MAX e from=$&t1 to=$&t2
+    let e = abs(gb)
+    meas tran q5 MAX e from=$&t1 to=$&t2
+    let e = abs(v(rf_in) - v(xdut.xcore.xpre_g))
+    meas tran q6 MAX e from=$&t1 to=$&t2
+    let fig[20] = q1
+    let fig[21] = (q2 + q3 + abs(q2 - q3))/2
+    let fig[22] = (q4 + q5 + abs(q4 - q5))/2
+    let fig[23] = q6
 
     * port, and the drain peak's drift between the last two windows
     meas tran p1 MAX v(rf_out) from=$&t1 to=$&t2

@@ -18,6 +18,7 @@ DOCS = "SkyWater SKY130 PDK documentation, Device Details"
 LOW = f"{DOCS}, section 1.8V NMOS FET"
 NHV = f"{DOCS}, section 5.0V/10.5V NMOS FET"
 PHV = f"{DOCS}, section 5.0V/10.5V PMOS FET"
+MIM = f"{DOCS}, section MiM capacitors"
 
 # figure, class, terminal pair, rating in V, source of the rating
 CLASSES = [
@@ -33,13 +34,25 @@ CLASSES = [
     ("bank_vdg_v", "Bank switches", "Vdg", 5.5, NHV),
     ("bank_vgs_v", "Bank switches", "Vgs", 5.5, NHV),
     ("sp_off_vgs_v", "Sp, off segment", "Vgs to M2 gate", 5.5, PHV),
+    ("mim_db_on_upper_v", "Drain-bank MIM, on, upper", "plates", 5.0, MIM),
+    ("mim_db_on_lower_v", "Drain-bank MIM, on, lower", "plates", 5.0, MIM),
+    ("mim_db_off_upper_v", "Drain-bank MIM, off, upper", "plates", 5.0, MIM),
+    ("mim_db_off_lower_v", "Drain-bank MIM, off, lower", "plates", 5.0, MIM),
+    ("mim_pb_v", "Port-bank MIMs", "plates", 5.0, MIM),
+    ("mim_cblk_v", "Cblk", "plates", 5.0, MIM),
+    ("mim_cc_v", "Cc, both segments", "plates", 5.0, MIM),
+    ("mim_cg_v", "Cg, both segments", "plates", 5.0, MIM),
+    ("mim_cin_v", "Cin, pre-driver", "plates", 5.0, MIM),
 ]
 LOADS = {"z25": "25 ohm", "z100": "100 ohm", "zind": "40 + j30 ohm", "zcap": "40 - j30 ohm"}
 RANGES = {"hi": "high", "lo": "low"}
 
 SUMMARY = re.compile(r"^stress ff_cold(?: \w+=\S+)*: (.*)$", re.M)
 PER_LOAD = re.compile(r"^stress (hi|lo) (z\w+) (\w+) (\S+)$", re.M)
-SECTION = re.compile(r"^stress (hi|lo) (z\w+) ([dp]b\d) drain_min_v (\S+) drain_max_v (\S+) vdg_max_v (\S+)$", re.M)
+SECTION = re.compile(r"^stress (hi|lo) (z\w+) ([dp]b\d) drain_min_v (\S+) drain_max_v (\S+) vdg_max_v (\S+) "
+                     r"(on|off) mim_v (\S+)(?: (\S+))?$", re.M)
+EDGES = ("2.40G", "2.44G", "2.48G")
+P1DB_LOG = re.compile(r"pout_(hi|lo)/ff_cold_freq_([\d.]+G)/run\.log$")
 
 
 # ----------------------------------------------------------------------------
@@ -64,13 +77,32 @@ def run(out):
     return " ".join(command), cpu, logs[0].read_text(), rows
 
 
+def run_p1db(out):
+    """P1dB sweeps into 50 ohm at ff_cold at the band edges, both ranges."""
+    command = ["signoff", "sim", "signoff/dievra.toml", "pout_hi", "pout_lo", "--corner", "ff_cold",
+               "--at", "freq=" + ",".join(EDGES), "--samples", "0", "--out", str(out), "-j", "2"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if done.returncode != 0:
+        sys.stderr.write(done.stdout[-3000:] + done.stderr[-3000:])
+        raise SystemExit(f"P1dB sweeps failed (exit {done.returncode})")
+    logs = {str(path): path.read_text() for path in Path(ROOT, out).glob("spec/pout_*/ff_cold_freq_*/run.log")}
+    return " ".join(command), cpu, logs
+
+
 def parse(log):
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
     loads = {}
     for band, load, name, value in PER_LOAD.findall(log):
         loads.setdefault((band, load), {})[name] = float(value)
-    sections = {(band, load, section): tuple(map(float, values))
-                for band, load, section, *values in SECTION.findall(log)}
+    sections = {}
+    for band, load, section, low, high, vdg, state, upper, lower in SECTION.findall(log):
+        if section.startswith("db") and not lower:
+            raise SystemExit(f"the run log gives one MIM of drain section {section}")
+        sections[(band, load, section)] = (float(low), float(high), float(vdg), state, float(upper),
+                                           float(lower) if lower else None)
     expected = {(band, load) for band in RANGES for load in LOADS}
     if set(loads) != expected or len(sections) != 5 * len(expected):
         raise SystemExit("the run log lacks figures of some range, load or bank section")
@@ -78,6 +110,22 @@ def parse(log):
         if name not in figures:
             raise SystemExit(f"the run log has no figure {name}")
     return {name: float(value) for name, value in figures.items()}, loads, sections
+
+
+def parse_p1db(logs):
+    """P1dB and the worst drain-bank MIM voltage of each range and band edge."""
+    found = {}
+    for path, text in logs.items():
+        where = P1DB_LOG.search(path)
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+        needed = ("p1db_dbm", "mim_max_v", "drain_max_v")
+        if not where or any(name not in figures for name in needed):
+            raise SystemExit(f"{path} is no complete pout run at ff_cold")
+        found[(where[1], where[2])] = tuple(float(figures[name]) for name in needed)
+    expected = {(band, edge) for band in RANGES for edge in EDGES}
+    if set(found) != expected:
+        raise SystemExit("the P1dB runs lack a range or band edge")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -111,7 +159,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def record(command, cpu, figures, loads, sections, started, rows_judged=()):
+def record(command, cpu, figures, loads, sections, started, rows_judged=(), p1db=None):
     levels = drive()
     lines = ["Device stress into a 2:1 load", "==============================", ""]
     lines += paragraph(
@@ -133,7 +181,10 @@ def record(command, cpu, figures, loads, sections, started, rows_judged=()):
         "The table gives the worst figure of each device class over both ranges and all four "
         "loads, with the kit's rating of that class. The ratings are the operating voltages over "
         f"which the kit's SPICE models are valid ({DOCS}). That documentation gives no "
-        "drain-to-gate figure, so Vdg is compared with the gate figure Vgs.")
+        "drain-to-gate figure, so Vdg is compared with the gate figure Vgs. Each MIM figure is the "
+        "largest voltage across the plates, of either sign, against the 5.0 V given for "
+        "cap_mim_m3_1. The upper MIM of a drain-bank section faces the drain and the lower one the "
+        "switch.")
     rows, near, over = [], [], []
     for name, group, pair, rating, source in CLASSES:
         value = figures[name]
@@ -154,18 +205,22 @@ def record(command, cpu, figures, loads, sections, started, rows_judged=()):
     lines += paragraph(f"The ratings come from the sections {', '.join(citations[:-1])} and "
                        f"{citations[-1]} of the {DOCS}.")
 
-    lines += ["2. Bank switch drains and the port", "----------------------------------", ""]
+    lines += ["2. Bank sections and the port", "-----------------------------", ""]
     lines += paragraph(
         "The table gives the lowest and highest bottom-plate voltage of each bank section over the "
-        "four loads. The bottom plate is the switch's drain, whose junction to the substrate must "
-        "never be forward-biased.")
+        "four loads, and the largest voltage across each of its MIMs. The bottom plate is the "
+        "switch's drain, whose junction to the substrate must never be forward-biased. A port "
+        "section has one MIM, given as the upper one.")
     rows = []
     for band in RANGES:
         for section in ("db0", "db1", "db2", "pb0", "pb1"):
             found = [sections[(band, load, section)] for load in LOADS]
-            rows.append((RANGES[band], section, f"{min(f[0] for f in found):.3f} V",
-                         f"{max(f[1] for f in found):.3f} V", f"{max(f[2] for f in found):.3f} V"))
-    lines += table(("Range", "Section", "Lowest drain", "Highest drain", "Worst Vdg"), rows)
+            lower = [f[5] for f in found if f[5] is not None]
+            rows.append((RANGES[band], section, found[0][3], f"{min(f[0] for f in found):.3f} V",
+                         f"{max(f[1] for f in found):.3f} V", f"{max(f[2] for f in found):.3f} V",
+                         f"{max(f[4] for f in found):.3f} V", f"{max(lower):.3f} V" if lower else ""))
+    lines += table(("Range", "Section", "State", "Lowest drain", "Highest drain", "Worst Vdg",
+                    "Upper MIM", "Lower MIM"), rows)
     lines += [""] + paragraph(
         f"The lowest drain voltage of any switch is {figures['bank_drain_min_v']:.3f} V "
         f"({where(loads, 'bank_drain_min_v', lowest=True)}). The port reaches "
@@ -185,7 +240,38 @@ def record(command, cpu, figures, loads, sections, started, rows_judged=()):
                          f"{values['settle_drift_pct']:.2f}"))
     lines += table(("Range", "Load", "M2 on Vds", "M2 on Vdg", "M2 off Vdg", "M1 Vds",
                     "Bank Vdg", "Port", "Drift %"), rows)
+    lines += ["", "Voltages are in V.", ""]
+
+    lines += ["4. Capacitors at each load", "--------------------------", ""]
+    lines += paragraph("The table gives the largest voltage across the plates of each MIM class at "
+                       "each range and load.")
+    columns = [("mim_db_on_upper_v", "Drain on, upper"), ("mim_db_on_lower_v", "Drain on, lower"),
+               ("mim_db_off_upper_v", "Drain off, upper"), ("mim_pb_v", "Port"),
+               ("mim_cblk_v", "Cblk"), ("mim_cc_v", "Cc"), ("mim_cg_v", "Cg"), ("mim_cin_v", "Cin")]
+    rows = []
+    for band in RANGES:
+        for load in LOADS:
+            values = loads[(band, load)]
+            rows.append((RANGES[band], LOADS[load],
+                         *(f"{values[name]:.3f}" if name in values else "" for name, _ in columns)))
+    lines += table(("Range", "Load", *(title for _, title in columns)), rows)
     lines += ["", "Voltages are in V."]
+
+    if p1db:
+        command_p1db, cpu_p1db, found = p1db
+        lines += ["", "5. Drain-bank MIMs at P1dB into 50 ohm", "--------------------------------------", ""]
+        lines += paragraph(
+            "The table gives the largest voltage across any drain-bank MIM at the first level of the "
+            "P1dB sweep beyond 1 dB of compression, into 50 ohm at ff_cold, at the band edges and the "
+            f"band centre (``{command_p1db}``, {cpu_p1db / 60:.1f} CPU-minutes, the same extracted core "
+            "with the sequencer's codes). The drain's peak is taken at the same level.")
+        rows = []
+        for band in RANGES:
+            for edge in EDGES:
+                p1db_dbm, mim, drain = found[(band, edge)]
+                rows.append((RANGES[band], edge.replace("G", " GHz"), f"{p1db_dbm:.2f} dBm",
+                             f"{drain:.3f} V", f"{mim:.3f} V", f"{100 * mim / 5.0:.0f} %"))
+        lines += table(("Range", "Frequency", "P1dB", "Drain peak", "Worst MIM", "Share of 5.0 V"), rows)
     return "\n".join(lines) + "\n", near, over
 
 
@@ -194,6 +280,7 @@ def main():
     parser.add_argument("--record", default="doc/stress.rst")
     parser.add_argument("--out", default="build/records/stress")
     parser.add_argument("--log", help="read this run log instead of running the bench")
+    parser.add_argument("--p1db-logs", nargs="*", help="read these pout run logs instead of running the sweeps")
     args = parser.parse_args()
 
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -202,7 +289,13 @@ def main():
     else:
         command, cpu, log, rows = run(args.out)
     figures, loads, sections = parse(log)
-    text, near, over = record(command, cpu, figures, loads, sections, started, rows)
+    if args.p1db_logs is not None:
+        command_p1db, cpu_p1db = "run logs " + " ".join(args.p1db_logs), 0.0
+        logs = {path: Path(path).read_text() for path in args.p1db_logs}
+    else:
+        command_p1db, cpu_p1db, logs = run_p1db(args.out + "_p1db")
+    p1db = (command_p1db, cpu_p1db, parse_p1db(logs))
+    text, near, over = record(command, cpu, figures, loads, sections, started, rows, p1db)
     Path(ROOT, args.record).write_text(text)
     print(f"wrote {args.record}: within 10% of rating {near or 'none'}, over {over or 'none'}")
 
