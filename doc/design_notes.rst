@@ -636,6 +636,42 @@ that lists the same cells, unless a note says otherwise.
    wiring costs 0.72 and 0.73 dB, and both rows are met there, the high
    range by 0.38 dB. No row judges these figures yet.
 
+3.23 Drain-bank MIMs over their rating
+   A drain-bank section that is on has its MIM between the drain and the
+   switch's drain near 0 V, so the plates carry the drain's DC level and its
+   whole swing. The review of the output network change found 5.97 V across
+   the on sections' MIMs at ff_cold into 25 ohm in the high range (stress
+   bench, drive at P1dB plus 3 dB) and 5.01 V at P1dB into 50 ohm (pout_hi
+   at ff_cold, 2.44 GHz), against the 5.0 V that cap_mim_m3_1 is documented
+   for (SkyWater SKY130 PDK documentation, Device Details, MiM capacitors).
+   The stress bench measured no capacitor at that time.
+   Each drain section is now dievra_capsw_stack, two MIMs in series of twice
+   the single MIM's capacitance each (sides 8.42, 11.82 and 16.62 um), with a
+   22 kohm res_high_po from the middle node to the bottom plate. The resistor
+   holds the middle node at the bottom plate's DC level without a DC path
+   across the pair, so nothing draws static current. The upper MIM therefore
+   keeps the drain's DC level and the swing splits between the two. A divider
+   across both MIMs would center the DC level but draw current through every
+   section that is on.
+   The stress bench now measures every capacitor class. Its record
+   (doc/stress.rst, run of 2026-12-24 18:44 UTC, extracted core with
+   capacitance only, 2.5 CPU-minutes) gives 4.318 V across the upper MIM of
+   an on section (high range, 25 ohm) and 1.637 V across the lower one, 86%
+   and 33% of the rating. The off sections' MIMs reach 0.51 V, the port-bank
+   MIMs 3.45 V, Cblk 2.86 V, Cg 2.36 V and Cc and Cin 0.84 V, so no MIM class
+   is within 10% of its rating and none has a row. At P1dB into 50 ohm at
+   ff_cold the worst drain-bank MIM holds 3.82, 3.83 and 3.73 V in the high
+   range and 3.40, 3.41 and 3.42 V in the low range at 2.40, 2.44 and
+   2.48 GHz (the record's P1dB run, 16.4 CPU-minutes).
+   On the same extracted core, ``signoff sim signoff/dievra.toml loadline
+   --corner tt --samples 0`` (27.7 CPU-minutes) closes both ranges at drain
+   code 4, one above the sequencer's code 3 (loops 0.027 and 0.019 against
+   0.039 and 0.057 at code 3), so code_room is 1. pout_hi and pout_lo at
+   ss_hot, 2.48 GHz with ``--samples 0`` (6.2 CPU-minutes for both) give
+   9.04 dBm of P1dB at 12.6% PAE in the high range and 5.76 dBm in the low
+   range, against 9.10 and 5.77 dBm with single MIMs (note 3.22), so the rows
+   p1db_hi, pae_hi and p1db_lo stay met.
+
 4. Layout
 ---------
 

@@ -35,6 +35,22 @@ the right. The seven level shifters form a row at the bottom, and their
 outputs reach the switches through a channel of metal3 tracks under the vss
 spine.
 
+Each drain-bank section draws its pair of MIMs one above the other over the
+switch rows. The lower MIM stands on the metal3 bottom plate, which is the
+switch's drain. The upper MIM stands on its own metal3 plate, the middle node,
+4.1 um above the lower one, and its metal4 top plate is joined to Cblk. The
+lower MIM's metal4 top plate reaches up over the middle plate, where a band of
+via3 joins the two 1.0 um clear of the upper capm. Rm stands above Rb in the
+section's left column, with its lower head tied on metal1 to Rb's upper head
+(the bottom plate) and its upper head brought to the middle plate on metal3.
+Both MIMs are cap_mim_m3_1, so the pair takes two MIM areas. A capm MIM under
+a cap2m MIM, which would keep one footprint, was not drawn. The wider MIMs add
+10.9 um to the core's width (383.2 by 191.3 um against 372.3 by 191.3 um for
+the single MIMs that layout/core.py drew before), and the height is unchanged.
+``signoff run signoff/core.toml --only drawn`` on this drawing found no DRC
+violation, matched 119 devices and 19 ports in LVS and extracted 4052 fF of
+wiring.
+
 The straps that carry the stage current are given in the table below, with
 the kit's DC limit for each layer (technology LEF, 90 C).
 
