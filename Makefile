@@ -10,10 +10,11 @@ BENCHES  := dc sparams pout_hi pout_lo chain chain_lo coil predriver bias loadli
 CORNERS  := tt ss_hot ss_cold ff_cold
 CROSSINGS := ff_hot_low ff_passive_high ss_passive_low
 CTRL     := build/ctrl/dievra_ctrl.spice build/ctrl/codes.inc
+WIRED    := build/wired/dievra_core.spice
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all build test loadline network sweep sparams crossings layout pex layout-png model plots clean
+.PHONY: all build test loadline network sweep wired sparams crossings layout pex layout-png model plots clean
 
 # ----------------------------------------------------------------------------
 # Main job: build, every bench at tt, results
@@ -25,7 +26,7 @@ all: build
 	done
 	@python3 scripts/results.py $(BENCHES)
 
-build: $(CTRL) layout
+build: $(CTRL) pex
 
 # ----------------------------------------------------------------------------
 # Sequencer netlist and bank codes
@@ -74,6 +75,11 @@ sweep: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sweep.rst \
 	    --benches pout_hi pout_lo --corners $(CORNERS) --at 2.40G 2.44G 2.48G
 
+wired: build
+	python3 scripts/record.py --config signoff/core.toml --record doc/wired.rst \
+	    --benches pout_hi pout_lo --corners $(CORNERS) --at 2.40G 2.44G 2.48G --cores 4 \
+	    --netlist wired
+
 sparams: build
 	python3 scripts/record.py --config $(CONFIG) --record doc/sparams.rst \
 	    --benches sparams --corners $(CORNERS)
@@ -97,8 +103,11 @@ crossings: build
 layout:
 	$(or $(PYTHON_EXE),python3) layout/core.py
 
+# Magic's "rc" netlist with nrd=0 nrs=0 on every MOS, so that each terminal
+# strip is counted once. wired="" extracts before the wired netlist exists.
 pex: layout
-	signoff extract signoff/core.toml dievra_core
+	signoff extract -D wired= signoff/core.toml dievra_core
+	python3 layout/wired_netlist.py build/extracted/dievra_core.spice $(WIRED)
 
 layout-png: layout
 	klayout -zz -rd gds=build/layout/dievra_core.gds -rd png=doc/img/core_layout.png \

@@ -636,6 +636,61 @@ that lists the same cells, unless a note says otherwise.
    wiring costs 0.72 and 0.73 dB, and both rows are met there, the high
    range by 0.38 dB. No row judges these figures yet.
 
+3.23 Rows on the wired core
+   signoff/core.toml now simulates the core from Magic's "rc" netlist with
+   nrd=0 nrs=0 on every MOS instance (make pex, layout/wired_netlist.py), so
+   each terminal strip is counted once, and judges five rows on it. The first
+   runs, on the core as drawn before note 3.25 with the schematic bias block,
+   were single ``signoff sim signoff/core.toml BENCH --corner C --samples 0``
+   calls on one thread. At ss_hot, 2.48 GHz the high range gives 8.20 dBm of
+   P1dB, 10.71% of PAE and 22.66 dB of gain (24.3 CPU-minutes), and the low
+   range 4.97 dBm (28.8 CPU-minutes). Both P1dB rows are met, the high range
+   by 0.20 dB against the 0.5 dB of margin kept for every P1dB row. The dc
+   bench at ss_cold gives 19.28 mA of high-range stage current against 20 mA (20.22 mA with
+   capacitance only) and a current ratio of 0.5578 against 0.55 (0.5430).
+   The wiring of M1's sources lowers the stage current at ss_cold by 4.6% and
+   raises the ratio by 0.015.
+
+3.24 Mirror reference with M1's strip resistance (attempt, not kept)
+   The reference fingers M1ra and M1rb in ip/dievra_bias.sp were given
+   nrd=0.24 and nrs=0.18, the 118 and 90 ohm of M1's drawn drain and source
+   strips with every finger conducting, so that the mirror sees the same
+   source degeneration as M1 on the wired core. On the wired core the dc bench
+   gives 20.13 mA at ss_cold, which meets quiescent_current_wired, with the
+   ratio unchanged at 0.5581, and pout_hi at ss_hot, 2.48 GHz gives 8.29 dBm
+   and 10.67% (27.4 CPU-minutes). The capacitance-only core keeps the kit's
+   default terminal resistance on M1, however, so there the reference now
+   has more degeneration than M1. Its dc bench gives 70.81 mW of quiescent
+   power at tt against the 70 mW of pdc_quiescent (68.58 mW before), and
+   21.13 mA at ss_cold. The wired row needs 3.7% more current at ss_cold and
+   the capacitance-only row allows 2.1% more at tt, so no value of nrs
+   meets both, and the change was not kept. A reference that is drawn with
+   M1 in the core would see the same wiring in both netlists.
+
+3.25 Segments A and B in groups along M1's row (kept)
+   With M1's finger pairs spread evenly, nearly every source strip was
+   shared by an A pair and a B pair. Such a strip carries two fingers'
+   current in the high range and one in the low range, so in the low range,
+   with B off, A ran hotter than its share and the ratio rose to 0.5578 on
+   the wired core. layout/blocks.py now places the pairs in eight groups of
+   A followed by B, which leaves 15 shared strips of 106. Segment B's gate
+   strap then starts at its first finger, past the Cc feed pad, so that pad
+   now runs along the strap to it (section 4, Cc of segment B). The redrawn
+   core passes DRC, LVS and the extraction check (``signoff run --only
+   drawn`` on a copy of signoff/core.toml that named its GDS). On the wired core the dc bench gives a
+   ratio of 0.5460 at ss_cold and 0.5465 at ff_cold, and 19.28 and 21.87 mA
+   of stage current (11.7 CPU-minutes for both), so current_ratio_wired is
+   met and quiescent_current_wired is not. pout_hi at ss_hot, 2.48 GHz gives
+   8.22 dBm, 10.76% and 22.69 dB (11.6 CPU-minutes), and pout_lo 4.85 dBm
+   and 18.41 dB (20.9 CPU-minutes). The low range loses 0.12 dB because
+   segment A now carries its own share of the current, and it keeps 0.35 dB
+   above its row, short of the 0.5 dB of margin kept for every P1dB row.
+   With capacitance only, signoff/dievra.toml gives 9.06 dBm and 12.61% in the high range and
+   5.78 dBm in the low range at ss_hot, 2.48 GHz, and its dc bench is
+   unchanged (68.58 mW at tt, 20.22 mA at ss_cold, ratio at most 0.5430).
+   The high range stays short of the 8.5 dBm and 11.5% aimed at. No change
+   at the choke's shunt loss or at the pre-driver's compression was run.
+
 4. Layout
 ---------
 
@@ -692,3 +747,6 @@ its fix.
 * Core LVS, both M2 gate nets shorted to vss: the m4 laid under the vss spine
   ran under Cg of segment B, whose top plate is m4 (also a MiM contact error
   from via4 under the capm). The m4 now stops 0.6 um below that MIM.
+* Core LVS, Cc of segment B open from its gate strap: with the finger pairs
+  in groups, the g1_B strap starts at the first B finger, right of the
+  metal3 pad under the Cc feed. The pad now runs along the strap to it.

@@ -12,8 +12,10 @@ for each device kind), blocks.py (shifter, bank section, output stage, gate
 feed), predriver.py and netlist.py (the reader of ip/).
 
 Segment A's and segment B's M1 share one row of 2 um fingers. The fingers are
-placed in drain-sharing pairs, and the pairs of A and B alternate along the
-row with the surplus pairs of A spread evenly. A's gates join a bar above the
+placed in drain-sharing pairs, and the pairs form eight groups along the
+row, each holding an eighth of A's pairs followed by an eighth of B's, so
+that few source strips are shared by the two segments (design notes, 3.25).
+A's gates join a bar above the
 row and B's a bar below. Each segment's M2 is its own row of 8 um fingers,
 A's above the M1 row and B's below. Each cascode node is a metal1 and metal2
 bar between the M1 row and its M2 row, reached by the M1 drain strips on

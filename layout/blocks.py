@@ -272,16 +272,20 @@ def capsw(d, ox, oy, side, nfs, ms_l, rb_l, rm_l=None):
 # Output stage: M1 of both segments interleaved, M2 rows, straps
 # ----------------------------------------------------------------------------
 
-def interleave(pairs_a, pairs_b):
-    """Order of finger pairs, A and B spread evenly along the row."""
-    order, a, b = [], 0, 0
-    while a < pairs_a or b < pairs_b:
-        if b >= pairs_b or (a < pairs_a and (a + 0.5) / pairs_a <= (b + 0.5) / pairs_b):
-            order.append("A")
-            a += 1
-        else:
-            order.append("B")
-            b += 1
+def interleave(pairs_a, pairs_b, groups=8):
+    """Order of finger pairs, A and B in alternating groups along the row.
+
+    A source strip shared by an A pair and a B pair carries two fingers'
+    current in the high range and one in the low range, so with the pairs
+    spread evenly A ran hotter when B was off and the current ratio rose on
+    the wired core. Groups leave 15 such strips of 106.
+    """
+    def split(pairs):
+        return [pairs * (k + 1) // groups - pairs * k // groups for k in range(groups)]
+
+    order = []
+    for size_a, size_b in zip(split(pairs_a), split(pairs_b)):
+        order += ["A"] * size_a + ["B"] * size_b
     return order
 
 

@@ -241,6 +241,11 @@ def main():
         inner = strap1[1] if sign > 0 else strap1[3]
         pad = (inner, inner + sign * 2.8)
         d.box("m3", SX + 0.5, min(pad), SX + 3.4, max(pad))
+
+        # the strap starts at its segment's first finger, which in grouped
+        # rows can lie past the pad, so the pad runs along the strap to it
+        if strap1[0] > SX + 2.4:
+            d.box("m3", SX + 0.5, strap1[1], strap1[0] + 1.0, strap1[3])
         m4_start = SY + (w1 + 0.4 if sign > 0 else -0.4)
         m4_end = y_cc + 1.2 if sign > 0 else y_cc + cc - 1.2
         d.box("m4", SX + 0.5, min(m4_start, m4_end), SX + 3.4, max(m4_start, m4_end))
