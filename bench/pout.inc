@@ -28,6 +28,8 @@ save v(xdut.xcore.xdb0_mid) v(xdut.xcore.xdb1_mid) v(xdut.xcore.xdb2_mid) v(xdut
 * state of the one below and not from the operating point. The first level
 * sets the small-signal gain, and the 1 dB steps start at ramp_from, 1.7 dB
 * below the lowest input P1dB of the recorded sweep (-16.3 dBm, ss_cold).
+* The sweep fails where the level at ramp_from is already compressed by more
+* than 0.5 dB.
 let period = 1/f0
 let step   = period/32
 let points = vector(40)
@@ -71,6 +73,11 @@ while level < 10
   echo "point $&level dBm in, $&po dBm out, gain $&gain dB, supply $&supply mW, phase $&phase deg"
   if count = 0
     let ref_gain = gain
+  end
+  if (count = 1) & (gain < ref_gain - 0.5)
+    * Stop rather than interpolate the 1 dB point across the whole jump
+    echo "error: the first level after the jump, $&level dBm, is already compressed by more than 0.5 dB; lower ramp_from"
+    quit 1
   end
   if (gain < ref_gain - 1) & (found = 0)
     * interpolate the 1 dB point between this point and the last
