@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -248,25 +247,33 @@ def characterise(range_name, time, value):
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def write_params(path, results, corner):
+PARAM_KEYS = ("gain", "sat", "smooth", "pm_alpha", "pm_beta", "tau_ns", "memory")
+
+
+def write_params(path, results, corner, kept=None, kept_from=None):
+    """Fitted parameters of the ranges in results; a range that this run did
+    not fit is copied from kept, the values read from kept_from."""
     lines = [
         f"# Dievra model parameters at {corner}, fitted by bench/model.py to the",
         "# transistor sweep and envelope step at 2.44 GHz. Generated file.",
-        "# range  key       value",
     ]
+    copied = [name for name in ("hi", "lo") if name not in results]
+    if copied:
+        lines.append(f"# The {' and '.join(copied)} range lines are copied from {kept_from}.")
+    lines.append("# range  key       value")
     for name in ("hi", "lo"):
-        result = results[name]
-        values = [
-            ("gain", result["rapp"].gain),
-            ("sat", result["rapp"].sat),
-            ("smooth", result["rapp"].smooth),
-            ("pm_alpha", result["saleh"].alpha),
-            ("pm_beta", result["saleh"].beta),
-            ("tau_ns", result["step"].tau_s * 1e9),
-            ("memory", result["memory"]),
-        ]
-        for key, value in values:
-            lines.append(f"{name:<8} {key:<9} {value:.8g}")
+        if name in results:
+            result = results[name]
+            values = dict(zip(PARAM_KEYS, (
+                result["rapp"].gain, result["rapp"].sat, result["rapp"].smooth,
+                result["saleh"].alpha, result["saleh"].beta,
+                result["step"].tau_s * 1e9, result["memory"])))
+        elif kept and name in kept:
+            values = kept[name]
+        else:
+            raise BenchError(f"no {name} range parameters for {path}")
+        for key in PARAM_KEYS:
+            lines.append(f"{name:<8} {key:<9} {values[key]:.8g}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -376,51 +383,55 @@ def im3_at_output(runner, gain, tau_s, spacing):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("range", choices=sorted(RANGES), help="range to sweep and fit")
     parser.add_argument("--params", type=Path, help="copy the fitted parameter file here")
     args = parser.parse_args()
+    name = args.range
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in os.environ:
-            raise BenchError(f"{name} is not set; run the bench through signoff")
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if variable not in os.environ:
+            raise BenchError(f"{variable} is not set; run the bench through signoff")
 
-    # Transistor sweeps, both ranges at once
+    # Transistor sweep of this range
     source, stop = stepped_source()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        waves = dict(zip(RANGES, pool.map(
-            lambda name: simulate(f"sweep_{name}", "transistor sweep", name, source, stop, folder), RANGES)))
-    results = {name: characterise(name, *waves[name]) for name in RANGES}
+    wave = simulate(f"sweep_{name}", "transistor sweep", name, source, stop, folder)
+    results = {name: characterise(name, *wave)}
 
+    # The model loads both ranges, so the other one comes from the committed file
+    committed = ROOT / "model" / f"params_{corner}.txt"
+    if not committed.exists():
+        raise BenchError(f"{committed} is missing")
     params = folder / "params.txt"
-    write_params(params, results, corner)
+    write_params(params, results, corner, read_params(committed), committed.relative_to(ROOT))
     if args.params:
         args.params.write_text(params.read_text())
 
     runner = ModelRunner(folder, params)
     figures = {}
-    for name in RANGES:
-        result = results[name]
-        model_p1db, model_gain = model_sweep(runner, name)
-        suffix = "" if name == "hi" else "_lo"
-        for key, value in (
-            (f"p1db_transistor{suffix}_dbm", result["p1db_dbm"]),
-            (f"p1db_model{suffix}_dbm", model_p1db),
-            (f"gain_transistor{suffix}_db", result["gain_db"]),
-            (f"gain_model{suffix}_db", model_gain),
-            (f"p1db_err{suffix}_db", abs(model_p1db - result["p1db_dbm"])),
-            (f"gain_err{suffix}_db", abs(model_gain - result["gain_db"])),
-            (f"tau{suffix}_ns", result["step"].tau_s * 1e9),
-            (f"step_change{suffix}_pct", 100.0 * (result["step"].start / result["step"].final - 1.0)),
-            (f"step_drift{suffix}_pct", result["drift"]),
-            (f"fit_rms{suffix}_db", result["residual"]),
-        ):
-            figures[key] = value
+    result = results[name]
+    model_p1db, model_gain = model_sweep(runner, name)
+    suffix = "" if name == "hi" else "_lo"
+    for key, value in (
+        (f"p1db_transistor{suffix}_dbm", result["p1db_dbm"]),
+        (f"p1db_model{suffix}_dbm", model_p1db),
+        (f"gain_transistor{suffix}_db", result["gain_db"]),
+        (f"gain_model{suffix}_db", model_gain),
+        (f"p1db_err{suffix}_db", abs(model_p1db - result["p1db_dbm"])),
+        (f"gain_err{suffix}_db", abs(model_gain - result["gain_db"])),
+        (f"tau{suffix}_ns", result["step"].tau_s * 1e9),
+        (f"step_change{suffix}_pct", 100.0 * (result["step"].start / result["step"].final - 1.0)),
+        (f"step_drift{suffix}_pct", result["drift"]),
+        (f"fit_rms{suffix}_db", result["residual"]),
+    ):
+        figures[key] = value
 
-    hi = results["hi"]
-    for key, spacing in SPACINGS.items():
-        figures[key], _ = im3_at_output(runner, hi["rapp"].gain, hi["step"].tau_s, spacing)
+    # Two-tone runs of the model, high range
+    if name == "hi":
+        for key, spacing in SPACINGS.items():
+            figures[key], _ = im3_at_output(runner, result["rapp"].gain, result["step"].tau_s, spacing)
 
     for name, result in results.items():
         print(f"{name}: gain {result['rapp'].gain:.4g} V/V, sat {result['rapp'].sat:.4g} V, "

@@ -26,10 +26,10 @@ save v(xdut.xcore.xdb0_mid) v(xdut.xcore.xdb1_mid) v(xdut.xcore.xdb2_mid) v(xdut
 * of each level, takes the fundamental and the supply power over its last
 * four periods, raises the drive and resumes, so each level settles from the
 * state of the one below and not from the operating point. The first level
-* sets the small-signal gain, and the 1 dB steps start at ramp_from, 1.7 dB
-* below the lowest input P1dB of the recorded sweep (-16.3 dBm, ss_cold).
-* The sweep fails where the level at ramp_from is already compressed by more
-* than 0.5 dB.
+* sets the small-signal gain, and the 1 dB steps start at ramp_from. The
+* high range at ss_cold, 2.48 GHz is 0.57 dB down at -18 dBm and 0.33 dB down
+* at -20 dBm, so the steps start at -20 dBm. The sweep fails where the level
+* at ramp_from is already compressed by more than 0.5 dB.
 let period = 1/f0
 let step   = period/32
 let points = vector(40)
@@ -42,7 +42,7 @@ let p1db = 0
 let pae = 0
 let found = 0
 let level = -36
-let ramp_from = -18
+let ramp_from = -20
 let vamp = sqrt(8*50*1e-3*10^(level/10))
 alter @vrf[sin] = [ 0 $&vamp $&f0 ]
 let tnext = settle + 4*period

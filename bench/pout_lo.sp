@@ -8,7 +8,8 @@
 .param d0 = {dbank_lo0} d1 = {dbank_lo1} d2 = {dbank_lo2}
 .param p0 = {pbank_lo0} p1 = {pbank_lo1}
 .param freq = 2.44G
-.param settle = 40n
+* The first level starts at the operating point, with no drive to settle from
+.param settle = 5n
 .param dwell = 15n
 .param vrf_amp = 1m
 .include $ROOT/bench/pout.inc

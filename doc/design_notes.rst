@@ -692,3 +692,59 @@ its fix.
 * Core LVS, both M2 gate nets shorted to vss: the m4 laid under the vss spine
   ran under Cg of segment B, whose top plate is m4 (also a MiM contact error
   from via4 under the capm). The m4 now stops 0.6 um below that MIM.
+
+2.22 First sweep level compressed at ss_cold
+   The power sweep now stops with an error where its first level after the
+   jump from -36 dBm is already more than 0.5 dB below the small-signal gain,
+   because the 1 dB point would otherwise be interpolated across the jump.
+   With the jump to -18 dBm the high range at ss_cold, 2.48 GHz stopped there
+   (26.418 against 26.989 dB, 0.57 dB down), since the stage compresses
+   softly on the present network. The 1 dB steps now start at -20 dBm, where
+   the same case is 0.34 dB down. In scratch copies of the sign-off deck the
+   later start moved P1dB by -0.015 dB there (9.991 against 10.006 dBm) and by
+   +0.004 dB in the low range at tt, 2.48 GHz (7.263 against 7.259 dBm).
+   tests/test_pout_sweep.py runs the sweep on a cubic stage that is
+   compressed 2.8 dB at the first level, which must stop, and on stages that
+   pass.
+
+2.23 Shorter power sweep, chain reference and planted model fault
+   CI's time was cut in three benches, each checked at one corner against
+   the deck before the change.
+
+   The power sweep's first level starts at the operating point with no drive
+   to settle from, so it now settles 5 ns in place of 40 ns. In the low range
+   at tt, 2.48 GHz (``signoff sim signoff/dievra.toml pout_lo --corner tt
+   --at freq=2.48G --samples 0``, against the deck whose steps started at
+   -18 dBm) P1dB read 7.2587 against 7.2585 dBm, PAE 11.41 against 11.41%,
+   the small-signal gain 21.073 dB in both and the drain-bank MIM 3.192 V in
+   both, for 126 against 182 CPU seconds. In the high range at ss_cold, 2.48 GHz (scratch copies
+   starting the steps at -20 dBm) P1dB read 10.018 against 9.991 dBm and the
+   small-signal gain 26.992 against 26.989 dB, inside the 0.04 dB to which
+   note 2.16 found the bench decides P1dB. A time step of a 24th of a period
+   in place of a 32nd saved another quarter of the time but moved single
+   levels' gain by up to 0.035 dB and P1dB by -0.050 dB (low range, tt,
+   2.48 GHz), so it was not kept.
+
+   The chain's reference deck lets its step grow to 5 ns while the analog top
+   sits idle before the tone. At tt in the high range (the sign-off run's
+   reference deck run by hand) it gave the same 25.3604 dB of reference gain
+   in 55 against 95 CPU seconds. The low range's reference was not rerun.
+
+   The planted pre-driver fault of im3_hi reran the whole model bench, both
+   ranges, at every corner. The bench now runs one range a call, as the
+   benches model (high range, with the two-tone runs) and model_lo, so the
+   fault reruns the high range alone. Each call fits its own range and takes
+   the other range's lines of the parameter file from the committed
+   model/params_CORNER.txt, which the model needs to load.
+   scripts/model_records.py runs both benches and joins their ranges. At tt
+   the previous bench, run by hand on the sign-off run's netlist, printed
+   every figure of both ranges to the same digits as the two new benches, and
+   took 794 CPU seconds against 409 for model and 326 for model_lo, so the
+   fault's rerun takes about half as long.
+
+   Scaled from the run folders of the last clean-clone run, these changes
+   take about 27 CPU-minutes off CI (chain reference 5, power sweeps 9, model
+   benches 2, planted model fault 13), which leaves it near 207 CPU-minutes
+   with the rows on the wiring-resistance netlist, still over its budget of
+   200. The chain decks' idle window (note 2.17), the sequencer deck and the
+   two-tone check were not shortened.

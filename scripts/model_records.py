@@ -50,6 +50,9 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 # Model bench at every corner
 # ----------------------------------------------------------------------------
 
+NEEDED = {"model": "im3_dbc", "model_lo": "p1db_err_lo_db", "im3_check": "im3_transistor_dbc"}
+
+
 def run_bench(out, cores, name="model"):
     command = ["signoff", "sim", "signoff/dievra.toml", name, "--corner", ",".join(CORNERS),
                "--samples", "0", "--out", os.path.relpath(out, ROOT), "-j", str(cores)]
@@ -67,8 +70,8 @@ def run_bench(out, cores, name="model"):
                 if match:
                     figures[match.group(1)] = float(match.group(2))
         failure = None
-        needed = "im3_dbc" if name == "model" else "im3_transistor_dbc"
-        if (name == "model" and not params.exists()) or needed not in figures:
+        needed = NEEDED[name]
+        if (name != "im3_check" and not params.exists()) or needed not in figures:
             tail = log.read_text().strip().splitlines()[-1:] if log.exists() else ["no log"]
             failure = f"no result (exit {result.returncode}): {' '.join(tail)}"
         runs[corner] = {"folder": folder, "params": params, "figures": figures, "failure": failure}
@@ -155,13 +158,25 @@ def main(argv=None):
     runs_folder = out / "runs"
     runs_folder.mkdir(parents=True, exist_ok=True)
     command, runs = run_bench(runs_folder, arguments.cores)
+    lo_command, lo_runs = run_bench(runs_folder, arguments.cores, "model_lo")
+    command = f"{command}``, then ``{lo_command}"
 
-    # Committed parameter files, one a corner
+    # Committed parameter files, one a corner, each range from its own bench
     for corner, run in runs.items():
-        if run["failure"] is None:
-            text = run["params"].read_text()
-            (ROOT / "model" / f"params_{corner}.txt").write_text(
-                f"# Copied by scripts/model_records.py from the model bench run at {corner}.\n" + text)
+        lo_run = lo_runs[corner]
+        if run["failure"] is None and lo_run["failure"] is not None:
+            run["failure"] = f"model_lo {lo_run['failure']}"
+        if run["failure"] is not None:
+            continue
+        run["figures"].update(lo_run["figures"])
+        merged = run["folder"] / "params_merged.txt"
+        hi, lo = bench.read_params(run["params"]), bench.read_params(lo_run["params"])
+        bench.write_params(merged, {}, corner, {"hi": hi["hi"], "lo": lo["lo"]},
+                           "the model and model_lo bench runs")
+        run["params"] = merged
+        (ROOT / "model" / f"params_{corner}.txt").write_text(
+            f"# Copied by scripts/model_records.py from the model and model_lo bench runs at {corner}.\n"
+            + merged.read_text())
 
     # Two-tone transistor runs against the parameters just committed
     check_folder = out / "im3_check"

@@ -37,7 +37,7 @@ IM3_HEADER = ["range", "pout_tone_dbm", "im3_40mhz_dbc", "im3_1mhz_dbc"]
 RANGES     = ("hi", "lo")
 BAND_GHZ   = (2.40, 2.48)
 FIRST_DBM  = -36                # input levels of bench/pout.inc
-RAMP_DBM   = -18
+RAMP_DBM   = -20
 PLOTS      = ("pout", "pae", "sparams", "stability", "im3", "loadline")
 
 SIZE_IN    = (6.0, 4.0)
@@ -127,7 +127,7 @@ def parse_pout_log(text, source="log"):
 
 
 def check_sweep(sweep, source):
-    # The deck starts at -36 dBm, jumps to -18 dBm, steps by 1 dB from there
+    # The deck starts at -36 dBm, jumps to -20 dBm, steps by 1 dB from there
     # and stops at the first point 1 dB below the first point's gain, so a
     # lost line shows as a step of another size or a sweep that ends
     # uncompressed.

@@ -105,6 +105,29 @@ def test_model_follows_its_parameters(tmp_path, name):
     assert model_gain == pytest.approx(expected[1], abs=0.01)
 
 
+@pytest.mark.parametrize("fitted, kept", [("hi", "lo"), ("lo", "hi")])
+def test_range_not_fitted_is_copied(tmp_path, fitted, kept):
+    # unequal values in the two ranges, so a swap of the copied lines shows
+    committed = tmp_path / "committed.txt"
+    bench.write_params(committed, known_results(), "test")
+    values = bench.read_params(committed)
+    values[kept]["gain"] = 7.0
+
+    params = tmp_path / "params.txt"
+    fit = {fitted: dict(known_results()[fitted], rapp=Rapp(25.0, 1.2, 1.4))}
+    bench.write_params(params, fit, "test", values, "committed.txt")
+    written = bench.read_params(params)
+    assert written[fitted]["gain"] == pytest.approx(25.0)
+    assert written[kept]["gain"] == pytest.approx(7.0)
+    assert written[kept]["tau_ns"] == pytest.approx(30.0)
+    assert f"The {kept} range lines are copied from committed.txt" in params.read_text()
+
+
+def test_range_not_fitted_needs_its_lines(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.write_params(tmp_path / "params.txt", {"hi": known_results()["hi"]}, "test")
+
+
 def test_model_refuses_a_missing_parameter(tmp_path):
     params = tmp_path / "params.txt"
     bench.write_params(params, known_results(), "test")

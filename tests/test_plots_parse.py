@@ -13,18 +13,22 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-# Power sweep of pout_hi at tt, 2.44 GHz, extracted core, cut to its points and figures
+# Power sweep of pout_lo at tt, 2.48 GHz, extracted core, cut to its points and figures
 POUT_LOG = """\
-point -36 dBm in, -10.7822 dBm out, gain 25.2178 dB, supply 68.5775 mW, phase -167.638 deg
-point -18 dBm in, 6.85886 dBm out, gain 24.8589 dB, supply 69.4262 mW, phase -168.859 deg
-point -17 dBm in, 7.75058 dBm out, gain 24.7506 dB, supply 69.7744 mW, phase -169.24 deg
-point -16 dBm in, 8.6298 dBm out, gain 24.6298 dB, supply 70.1297 mW, phase -169.853 deg
-point -15 dBm in, 9.44872 dBm out, gain 24.4487 dB, supply 70.5749 mW, phase -170.713 deg
-point -14 dBm in, 10.1992 dBm out, gain 24.1992 dB, supply 70.9809 mW, phase -172.068 deg
-gain_ss_db = 25.2178
-p1db_dbm = 10.1435
-pae_pct = 14.5124
-pdc_p1db_mw = 70.9508
+point -36 dBm in, -14.9274 dBm out, gain 21.0726 dB, supply 43.5933 mW, phase -116.298 deg
+point -20 dBm in, 0.874381 dBm out, gain 20.8744 dB, supply 44.0141 mW, phase -116.786 deg
+point -19 dBm in, 1.83071 dBm out, gain 20.8307 dB, supply 44.1703 mW, phase -116.907 deg
+point -18 dBm in, 2.76607 dBm out, gain 20.7661 dB, supply 44.3472 mW, phase -117.071 deg
+point -17 dBm in, 3.68925 dBm out, gain 20.6892 dB, supply 44.5604 mW, phase -117.233 deg
+point -16 dBm in, 4.59165 dBm out, gain 20.5917 dB, supply 44.8246 mW, phase -117.491 deg
+point -15 dBm in, 5.46559 dBm out, gain 20.4656 dB, supply 45.1525 mW, phase -117.768 deg
+point -14 dBm in, 6.31325 dBm out, gain 20.3132 dB, supply 45.555 mW, phase -118.14 deg
+point -13 dBm in, 7.11719 dBm out, gain 20.1172 dB, supply 46.0496 mW, phase -118.623 deg
+point -12 dBm in, 7.87749 dBm out, gain 19.8775 dB, supply 46.6491 mW, phase -119.208 deg
+gain_ss_db = 21.0726
+p1db_dbm = 7.25869
+pae_pct = 11.4104
+pdc_p1db_mw = 46.1611
 """
 
 SPARAM_HEADER = " frequency s11_db s21_db k delta"
@@ -53,16 +57,16 @@ def drop(text, start):
 
 def test_good_sweep_parses():
     sweep = plots.parse_pout_log(POUT_LOG)
-    assert len(sweep.pin) == 6
-    assert sweep.pin[0] == -36 and sweep.pout[-1] == pytest.approx(10.1992)
-    assert sweep.supply_mw[3] == pytest.approx(70.1297)
-    assert sweep.figures["p1db_dbm"] == pytest.approx(10.1435)
+    assert len(sweep.pin) == 10
+    assert sweep.pin[0] == -36 and sweep.pout[-1] == pytest.approx(7.87749)
+    assert sweep.supply_mw[3] == pytest.approx(44.3472)
+    assert sweep.figures["p1db_dbm"] == pytest.approx(7.25869)
     assert sweep.compressed
 
 
 def test_pae_per_point():
     sweep = plots.parse_pout_log(POUT_LOG)
-    expected = 100 * (10 ** (10.1992 / 10) - 10 ** (-14 / 10)) / 70.9809
+    expected = 100 * (10 ** (7.87749 / 10) - 10 ** (-12 / 10)) / 46.6491
     assert sweep.pae_pct()[-1] == pytest.approx(expected, rel=1e-9)
 
     # The deck's PAE at P1dB lies between the two points around it
@@ -70,14 +74,14 @@ def test_pae_per_point():
 
 
 def test_garbled_point_line_fails():
-    text = POUT_LOG.replace("point -17 dBm in, 7.75058 dBm out",
-                            "point -17 dBm in, 7.75x58 dBm out")
+    text = POUT_LOG.replace("point -17 dBm in, 3.68925 dBm out",
+                            "point -17 dBm in, 3.68x25 dBm out")
     with pytest.raises(plots.PlotError, match="garbled point line"):
         plots.parse_pout_log(text)
 
 
 def test_point_line_without_supply_fails():
-    text = POUT_LOG.replace(", supply 69.7744 mW, phase -169.24 deg", "")
+    text = POUT_LOG.replace(", supply 44.5604 mW, phase -117.233 deg", "")
     with pytest.raises(plots.PlotError, match="garbled point line"):
         plots.parse_pout_log(text)
 
@@ -94,7 +98,7 @@ def test_missing_first_point_fails():
 
 def test_missing_last_point_fails():
     with pytest.raises(plots.PlotError, match="a point line is missing"):
-        plots.parse_pout_log(drop(POUT_LOG, "point -14 "))
+        plots.parse_pout_log(drop(POUT_LOG, "point -12 "))
 
 
 def test_unfinished_sweep_fails():
@@ -109,7 +113,7 @@ def test_log_without_points_fails():
 
 
 def test_simulator_error_fails():
-    text = POUT_LOG.replace("point -18 ", "Error: no such vector po\npoint -18 ")
+    text = POUT_LOG.replace("point -20 ", "Error: no such vector po\npoint -20 ")
     with pytest.raises(plots.PlotError, match="simulator error"):
         plots.parse_pout_log(text)
 

@@ -14,6 +14,8 @@ CASES = ROOT / "tests" / "cases" / "pout"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 GAIN_DB = 20.0                  # g1 = 0.2 S into 50 ohm
+RAMP_FROM = int(re.search(r"^let ramp_from = (-\d+)$", (ROOT / "bench" / "pout.inc").read_text(),
+                          re.MULTILINE).group(1))
 
 
 # ----------------------------------------------------------------------------
@@ -55,34 +57,37 @@ def assert_clean(output, figures):
 
 def test_soft_stage_gives_its_p1db(tmp_path):
     # compresses 5.5 dB above ramp_from, so the 1 dB steps reach it
-    code, output, figures = sweep(tmp_path, pin1db=-12.5)
+    pin1db = RAMP_FROM + 5.5
+    code, output, figures = sweep(tmp_path, pin1db=pin1db)
     assert code == 0, output
     assert_clean(output, figures)
     assert figures["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.01)
-    # linear interpolation between -13 and -12 dBm reads 0.03 dB low
-    assert figures["p1db_dbm"] == pytest.approx(-12.5 + GAIN_DB - 1.0, abs=0.05)
+    # linear interpolation across the 1 dB step reads 0.03 dB low
+    assert figures["p1db_dbm"] == pytest.approx(pin1db + GAIN_DB - 1.0, abs=0.05)
 
 
 def test_p1db_follows_the_stage(tmp_path):
-    code, output, figures = sweep(tmp_path, pin1db=-9.3)
+    pin1db = RAMP_FROM + 8.7
+    code, output, figures = sweep(tmp_path, pin1db=pin1db)
     assert code == 0, output
     assert_clean(output, figures)
-    assert figures["p1db_dbm"] == pytest.approx(-9.3 + GAIN_DB - 1.0, abs=0.05)
+    assert figures["p1db_dbm"] == pytest.approx(pin1db + GAIN_DB - 1.0, abs=0.05)
 
 
 def test_stage_compressed_at_ramp_from_stops(tmp_path):
     # 4 dB below ramp_from, the first level after the jump is 2.8 dB down
-    code, output, figures = sweep(tmp_path, pin1db=-22)
+    code, output, figures = sweep(tmp_path, pin1db=RAMP_FROM - 4)
     assert code != 0
     assert "p1db_dbm" not in figures
     assert "pae_pct" not in figures
-    assert re.search(r"error: the first level after the jump, -18 dBm, is already compressed", output)
+    assert re.search(rf"error: the first level after the jump, {RAMP_FROM} dBm, is already compressed", output)
 
 
 def test_check_reads_the_first_level_only(tmp_path):
-    # 0.3 dB down at -18 dBm, under the 0.5 dB bound
-    code, output, figures = sweep(tmp_path, pin1db=-14.5)
+    # 0.3 dB down at ramp_from, under the 0.5 dB bound
+    pin1db = RAMP_FROM + 3.5
+    code, output, figures = sweep(tmp_path, pin1db=pin1db)
     assert code == 0, output
     assert_clean(output, figures)
-    assert figures["p1db_dbm"] == pytest.approx(-14.5 + GAIN_DB - 1.0, abs=0.05)
+    assert figures["p1db_dbm"] == pytest.approx(pin1db + GAIN_DB - 1.0, abs=0.05)
     assert "already compressed" not in output
