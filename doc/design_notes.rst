@@ -726,9 +726,10 @@ its fix.
    2.48 GHz), so it was not kept.
 
    The chain's reference deck lets its step grow to 5 ns while the analog top
-   sits idle before the tone. At tt in the high range (the sign-off run's
-   reference deck run by hand) it gave the same 25.3604 dB of reference gain
-   in 55 against 95 CPU seconds. The low range's reference was not rerun.
+   sits idle before the tone. At tt (the sign-off run's reference deck run by
+   hand) it gave the same reference gain to the printed digits, 25.3604 dB in
+   the high range and 20.8569 dB in the low range, in 55 against 95 and 45
+   against 84 CPU seconds.
 
    The planted pre-driver fault of im3_hi reran the whole model bench, both
    ranges, at every corner. The bench now runs one range a call, as the
