@@ -741,11 +741,13 @@ its fix.
    the previous bench, run by hand on the sign-off run's netlist, printed
    every figure of both ranges to the same digits as the two new benches, and
    took 794 CPU seconds against 409 for model and 326 for model_lo, so the
-   fault's rerun takes about half as long.
+   fault's rerun takes about half as long. In a patched copy the fault still
+   failed im3_hi at tt on the high range alone (-23.02 against -39.66 dBc
+   unfaulted, limit -30 dBc) in 410 CPU seconds.
 
    Scaled from the run folders of the last clean-clone run, these changes
-   take about 27 CPU-minutes off CI (chain reference 5, power sweeps 9, model
-   benches 2, planted model fault 13), which leaves it near 207 CPU-minutes
+   take about 29 CPU-minutes off CI (chain reference 5, power sweeps 9, model
+   benches 2, planted model fault 13), which leaves it near 205 CPU-minutes
    with the rows on the wiring-resistance netlist, still over its budget of
    200. The chain decks' idle window (note 2.17), the sequencer deck and the
    two-tone check were not shortened.
