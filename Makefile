@@ -85,7 +85,7 @@ sweep: build
 
 wired: build
 	python3 scripts/record.py --config signoff/core.toml --record doc/wired.rst \
-	    --benches pout_hi pout_lo --corners $(CORNERS) --at 2.40G 2.44G 2.48G --cores 4 \
+	    --benches pout_hi pout_lo --corners $(CORNERS) --at 2.40G 2.44G 2.48G --cores 8 \
 	    --netlist wired
 
 sparams: build

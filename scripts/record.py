@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import concurrent.futures
 import datetime
 import os
 import re
@@ -86,10 +87,15 @@ def main(argv=None):
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     stem = Path(arguments.record).stem
     lines, commands, failed = [], [], 0
-    for bench in arguments.benches:
-        out = ROOT / "build" / "records" / f"{stem}.{bench}"
-        command, rows = run(arguments.config, bench, arguments.corners, arguments.at, out,
-                            arguments.cores)
+
+    # benches side by side, the cores shared between them
+    share = max(1, arguments.cores // len(arguments.benches))
+    with concurrent.futures.ThreadPoolExecutor(len(arguments.benches)) as pool:
+        done = [pool.submit(run, arguments.config, bench, arguments.corners, arguments.at,
+                            ROOT / "build" / "records" / f"{stem}.{bench}", share)
+                for bench in arguments.benches]
+    for bench, future in zip(arguments.benches, done):
+        command, rows = future.result()
         commands.append(command)
         for corner, at, figures, failure in sorted(rows, key=lambda row: (
                 arguments.corners.index(row[0]) if row[0] in arguments.corners else 99, row[1])):
