@@ -14,7 +14,7 @@ feed), predriver.py and netlist.py (the reader of ip/).
 Segment A's and segment B's M1 share one row of 2 um fingers. The fingers are
 placed in drain-sharing pairs, and the pairs form eight groups along the
 row, each holding an eighth of A's pairs followed by an eighth of B's, so
-that few source strips are shared by the two segments (design notes, 3.25).
+that few source strips are shared by the two segments (design notes, 3.26).
 A's gates join a bar above the
 row and B's a bar below. Each segment's M2 is its own row of 8 um fingers,
 A's above the M1 row and B's below. Each cascode node is a metal1 and metal2
