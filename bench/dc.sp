@@ -12,6 +12,9 @@
 .include $ROOT/bench/pins.inc
 .include $ROOT/bench/rfport.inc
 
+* KLU, for the wired core
+.options klu
+
 .csparam rb_nom = {1.09e3*20}
 .csparam lo_d0 = {dbank_lo0} lo_d1 = {dbank_lo1} lo_d2 = {dbank_lo2}
 .csparam lo_p0 = {pbank_lo0} lo_p1 = {pbank_lo1}
