@@ -86,10 +86,10 @@ Bhalf half 0 V = {vdd/2}
 .control
 set num_threads=1
 save tx_en bias_en seg_en0 seg_en1 ready match_dhi match_phi match_dlo match_plo any_on half
-* The step is held at 0.5 ns because the kit's cells carry no wiring or
+* The step is held at 1 ns because the kit's cells carry no wiring or
 * junction capacitance. At 2 ns, or with Gear integration, the counter flops
 * lose states and the waits come out short.
-tran 0.05n 3.9u 0 0.5n
+tran 0.05n 3.9u 0 1n
 
 let vth = half[0]
 let tcycle = 31.25e-9

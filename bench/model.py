@@ -39,7 +39,7 @@ from measure.envelope import (  # noqa: E402
 FREQ       = 2.44e9
 LEVELS_DBM = [-36, -20, -17, -15, -14, -13, -12, -11, -10, -9]
 SETTLE_S   = 40e-9
-DWELL_S    = 15e-9
+DWELL_S    = 10e-9
 EDGE_S     = 1e-9
 WINDOW     = 4                  # periods taken at the end of each level
 STEP_FROM  = -20                # dBm, held STEP_HOLD_S before the step

@@ -47,8 +47,11 @@ def test_missing_waveform_fails(tmp_path):
 def test_truncated_sweep_fails(tmp_path):
     path = synthetic_waveform(Rapp(18.0, 1.6, 1.4), Saleh(0.0, 0.0), tmp_path)
     time, value = bench.read_waveform(path)
+    # cut inside the last level's window, ahead of the step response
+    windows, *_ = bench.schedule()
+    kept = time < windows[-1][1] + 0.5 * (windows[-1][2] - windows[-1][1])
     with pytest.raises(EnvelopeError):
-        bench.sweep_points(time[: time.size // 2], value[: time.size // 2])
+        bench.sweep_points(time[kept], value[kept])
 
 
 # ----------------------------------------------------------------------------
