@@ -409,6 +409,40 @@ that lists the same cells, unless a note says otherwise.
    200. The chain decks' idle window (note 2.17), the sequencer deck and the
    two-tone check were not shortened.
 
+2.24 CI over its budget with the wired core
+   The rows on the wired core added more CPU time than the 15 minutes first
+   allowed for. A stepped power sweep on the wired netlist took 12 to 29
+   CPU-minutes on one thread (design note 3.24). In a scratch run of its
+   first level with ngspice's rusage report, the matrix factorisation took
+   48 of 61 s against 0.9 of 10 s on the capacitance-only core, because the
+   21,378 wiring resistors give the matrix 5,794 equations and about 200,000
+   fill-in entries. Removing the largest resistors of each net where a
+   parallel path stayed (6,144 of them, at least 100 times that path) left
+   the fill-in nearly as it was, so the netlist is simulated as extracted.
+   The benches were shortened instead, each checked at one corner:
+
+   * The power sweeps dwell 10 ns a level in place of 15 ns. At ss_hot,
+     2.48 GHz on the capacitance-only core (``signoff sim
+     signoff/dievra.toml pout_hi pout_lo --corner ss_hot --at freq=2.48G
+     --at dwell=10n --samples 0``, against ``--at dwell=15n``) P1dB moved by
+     -0.038 dB in the high range (9.038 against 9.075 dBm), by -0.033 dB in
+     the low range (5.740 against 5.773 dBm) and PAE by -0.08 points, for
+     about 30% less time a sweep.
+   * The dc bench runs on KLU. On the wired core at ss_cold it took 71 CPU
+     seconds against about 6 minutes and gave the same 19.2788 mA.
+   * The sequencer deck holds its step at 1 ns in place of 0.5 ns. Every
+     sequencer row read the same to 0.003 cycles at tt and ff_cold, and the
+     run at tt took 296 against 412 CPU seconds.
+   * The model bench dwells 10 ns a level. At tt the transistor P1dB moved by
+     -0.03 dB (10.44 against 10.47 dBm), model_p1db read 0.160 against
+     0.137 dB and im3_hi -39.62 against -39.66 dBc, in 338 against 409 CPU
+     seconds.
+
+   make test runs the two configurations side by side, so the wired core's
+   long sweeps start with the rest and do not add their wall time to the
+   capacitance-only runs. A step of 1 ns in the chain deck was tried and
+   dropped: at tt it saved 5% and moved the chain's gain by 0.08 dB.
+
 3. Corners and the drawn core
 -----------------------------
 

@@ -10,10 +10,12 @@ plan's model, logic verification, flow and planted faults were reviewed the
 same way once they were written (section 5). The drawn design was read
 against its netlists, records and a clean-clone sign-off run (section 6), and
 the change of the output network that followed was reviewed from the
-requirements and the changed plan alone (section 7). The table below keeps each finding with its failing case, its
+requirements and the changed plan alone (section 7). The review of the drawn
+design after that change found the MIM rating, loadline and wiring faults of
+section 8. The table below keeps each finding with its failing case, its
 severity, the fix taken or the reason for none, and the test or run of the
 project that covers it. Rows named in the last column are rows of
-``signoff run signoff/dievra.toml``.
+``signoff run signoff/dievra.toml`` unless they name signoff/core.toml.
 
 1. Findings of the first review
 -------------------------------
@@ -570,3 +572,74 @@ last column says where a finding's case was run.
      - The stress bench measures the port at P1dB plus 3 dB into the 2:1
        load.
      - bench stress; doc/stress.rst
+
+8. Review of the drawn design after the network change
+------------------------------------------------------
+
+The review of the drawn design after the output network change found the
+three faults below, each with the case that showed it. The last column
+names the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - A drain-bank section that is on holds the drain's DC and swing
+       across one MIM. At ff_cold with the drive at P1dB plus 3 dB, db0 and
+       db1 reached 5.97 V in the high range into 25 ohm against the 5.0 V
+       of cap_mim_m3_1, and 5.01 V at P1dB into 50 ohm. The stress record
+       measured no capacitor.
+     - serious
+     - Each drain section is two MIMs in series at twice the value, with a
+       22 kohm resistor from the middle node to the switch's drain, so no
+       static current flows and the swing splits between them (design note
+       3.23). The stress bench now measures every capacitor class: the worst
+       MIM is the upper one of an on section, 4.318 V (86% of 5.0 V, high
+       range, 25 ohm), and the worst at P1dB into 50 ohm at ff_cold is
+       3.83 V. No capacitor class is within 10% of its rating, so none has a
+       row. The pair is drawn as two MIMs side by side, not stacked, and the
+       core grew from 372.3 to 383.2 um in width.
+     - bench stress at ff_cold (doc/stress.rst, with the P1dB runs at ff_cold
+       at 2.40, 2.44 and 2.48 GHz); tests/test_stress_record.py (a drain
+       section with one MIM, a missing band edge and a pout log without its
+       MIM figure fail); rows stress_off_m2_vdg and loadline_room
+   * - G2
+     - loadline_room could not fail. Its figure was the codes' distance
+       from the bank ends, 1 whatever the circuit did, and the loops at the
+       codes were printed and judged by nothing.
+     - minor
+     - The row now takes the simulated intrinsic loop at every drain code at
+       the sequencer's port code. Its figure is the least of the closure's
+       distance from either bank end and two less the closure's distance
+       from the sequencer's drain code, so it fails below 1 where the
+       closure sits at an end or two codes from the sequencer's.
+     - row loadline_room (bench loadline at tt); tests/test_loadline.py
+       with known loop tables (closure at each end and two codes away fail,
+       at or next to the sequencer's code pass)
+   * - G3
+     - No judged row saw the wiring resistance. At ss_hot, 2.48 GHz Magic's
+       "rc" netlist as it stood gave 8.01 dBm of P1dB in the high range,
+       8.14 dBm with nrd and nrs at zero, against 9.06 dBm with capacitance
+       only, and pae_hi fell from 12.63 to 10.70%.
+     - serious
+     - make pex writes the wired netlist, Magic's "rc" netlist with nrd=0 and
+       nrs=0 on every MOS (layout/wired_netlist.py), and signoff/core.toml
+       simulates it through its extracted key. p1db_hi_wired, p1db_lo_wired
+       and pae_hi_wired are judged there at ss_hot, 2.48 GHz, and the
+       quiescent current and current ratio at ss_cold and ff_cold. M1's
+       finger pairs of segments A and B are now drawn in eight groups,
+       which brought the ratio on the wired core from 0.5578 to 0.5465. The
+       quiescent current on the wired core stays short of its row, and the
+       high range short of the 0.5 dB of P1dB margin aimed at (design notes
+       3.24 to 3.26, signoff/pending).
+     - rows p1db_hi_wired, p1db_lo_wired, pae_hi_wired,
+       quiescent_current_wired and current_ratio_wired in signoff/core.toml;
+       tests/test_wired_netlist.py (garbled, truncated, no MOS, no resistors
+       and a missing netlist fail); ``make wired`` (doc/wired.rst), every
+       corner and band edge of both ranges

@@ -28,6 +28,9 @@ synthesizable SystemVerilog.
 The core (`ip/dievra_core.sp`) holds the pre-driver, both segments, the level
 shifters, both banks and Cblk. The coils and the bias block sit outside it in
 `ip/dievra_analog.sp`, and `ip/dievra.sp` adds the synthesized sequencer.
+Each drain-bank section is two MIMs in series with a 22 kohm resistor on
+the middle node (`ip/dievra_capsw_stack.sp`), so no MIM sees the drain's DC
+level and its whole swing.
 
 Both ranges run on the low-loss side of the pi network. The port bank holds
 two trim sections (0.06 and 0.12 pF), so the port side stays near 0.2 pF and
@@ -119,21 +122,33 @@ quiescent_current), the pre-driver mirror drawn with one finger of four
 (logic_bench) and segment B's drain via stack left out (LVS of the core).
 
 The knee rows hold a copy of segment A with its drain at the 0.5 V knee and
-twice its quiescent current (bias bench, schematic blocks). The row
-stress_off_m2_vdg comes from the stress bench at ff_cold (`doc/stress.rst`):
-into a 2:1 load at four phases with the drive at P1dB plus 3 dB, the off
-segment's M2 in the low range sees 5.13 V from drain to gate against the
-5.5 V gate rating of the 5 V device, the only device class within 10% of its
-rating.
+twice its quiescent current (bias bench, schematic blocks). The stress bench
+at ff_cold measures every device and capacitor class into a 2:1 load at four
+phases with the drive at P1dB plus 3 dB (`doc/stress.rst`, extracted core
+with capacitance only). The off segment's M2 sees STRESS_VDG V from drain to
+gate against the 5.5 V gate rating of the 5 V device (row
+stress_off_m2_vdg), the only class within 10% of its rating. The worst MIM
+is the upper one of a drain-bank section that is on, at 4.318 V against the
+5.0 V of cap_mim_m3_1, and at P1dB into 50 ohm at ff_cold the drain-bank
+MIMs reach at most 3.83 V over the band (record of 2026-12-24, made before
+M1's fingers were grouped, design note 3.26).
 
-Every transistor row above sees the core extracted with capacitance only.
-Magic's "rc" netlist adds every MOS terminal's contacts to the resistance
-that the kit's models already hold (`doc/layout_notes.rst`, section 3.1).
-With those contacts joined to their wiring by `scripts/short_contacts.py`,
-scratch runs at the sequencer's codes, ss_hot, 2.48 GHz give 8.38 dBm of
-P1dB in the high range and 5.04 dBm in the low range, against 9.10 and
-5.77 dBm with capacitance only (design notes 3.22). No row judges the wiring
-resistance yet, and the item stands in `signoff/pending`.
+Every transistor row of `signoff/dievra.toml` sees the core extracted with
+capacitance only. The rows of `signoff/core.toml` whose names end in
+`_wired` see the wired core: Magic's "rc" netlist with nrd=0 and nrs=0 on
+every MOS, which `make pex` writes with `layout/wired_netlist.py`, so each
+terminal's diffusion and contacts are counted once, from the drawn geometry
+(`doc/layout_notes.rst`, section 3.1). P1dB and PAE are judged there at
+ss_hot, 2.48 GHz, the worst corner and band edge of the capacitance-only
+rows, the quiescent current at ss_cold and the current ratio at ff_cold.
+WIRED_MARGINS `doc/wired.rst` records both ranges at every corner and band
+edge on the wired core (`make wired`).
+
+The row loadline_room simulates the intrinsic loop at every drain code at
+the sequencer's port code and reads where it closes. Its figure is the least
+of the closure's distance from either end of the bank and two less its
+distance from the sequencer's drain code, so it falls below 1 where the
+closure reaches an end or lies two codes from the sequencer's.
 
 The sequencer's codes are drain code 3 and port code 2 in the high range,
 and drain code 3 and port code 1 in the low range. The loadline search on
@@ -145,7 +160,7 @@ the specification's 180 and 360 ohm because the Q 10 coils lose 3 dB or
 more where the port capacitance takes the resistance up to those values, as
 the design review records (section 7 of `doc/design_review.rst`).
 
-The drawn core is 372.3 by 191.3 um (`doc/img/core_layout.png`, made by
+The drawn core is 383.2 by 191.3 um (`doc/img/core_layout.png`, made by
 `make layout-png`). It passes KLayout's and Magic's DRC and the netgen LVS in
 `signoff/core.toml`.
 
@@ -184,7 +199,7 @@ configuration in `signoff/`, then the pending list):
     .ci/run
 
 `make layout` draws the core into build/layout, `make pex` extracts it into
-build/extracted, and `make layout-png` renders the committed picture. The
+build/extracted and writes the wired netlist into build/wired, and `make layout-png` renders the committed picture. The
 recorded runs, each written by its generator and naming its command, are:
 
 | Command | Record | Contents |
@@ -192,7 +207,8 @@ recorded runs, each written by its generator and naming its command, are:
 | `make network` | `doc/network.rst` | output network alone: resistance, loss and tuning code at tt, ss_hot and ff_cold |
 | `make loadline` | `doc/loadline.rst` | code search on the intrinsic loadline, extracted core, tt and ss_hot at 2.44 and 2.48 GHz |
 | `make model` | `doc/model.rst`, `model/params_CORNER.txt` | model fit and agreement at every corner, two-tone IM3 from -10 to +6 dBm a tone, pi/4-DQPSK and 8DPSK bursts |
-| `python3 scripts/stress_record.py` | `doc/stress.rst` | stress bench at ff_cold into a 2:1 load at four phases |
+| `python3 scripts/stress_record.py` | `doc/stress.rst` | stress bench at ff_cold into a 2:1 load at four phases, every device and capacitor class, and the drain-bank MIMs at P1dB into 50 ohm at each band edge |
+| `make wired` | `doc/wired.rst` | P1dB and PAE of both ranges on the wired core at every corner and band edge |
 | `make sweep` | `doc/sweep.rst` | P1dB and PAE over corners and band edges |
 | `make sparams` | `doc/sparams.rst` | S-parameter figures over corners |
 | `make crossings` | `doc/crossings.rst`, `doc/crossings_pout.rst` | block benches at the corner crossings that CI does not run |
@@ -200,8 +216,9 @@ recorded runs, each written by its generator and naming its command, are:
 | `make plots` | `doc/img/*.png` | the datasheet's curves, from bench runs at tt and ss_hot and the model's IM3 sweep |
 
 `python3 scripts/path_resistance.py` prints the path resistances of the
-core's "rc" netlist (`doc/layout_notes.rst`, section 3.2), and
-`scripts/short_contacts.py` writes that netlist with the MOS terminal
-contacts joined to their wiring, the own check that stands in for Magic's
-double count (`signoff/pending`, item contact_resistance). The datasheet is
+core's "rc" netlist (`doc/layout_notes.rst`, section 3.2). `make pex` also
+writes the wired netlist build/wired/dievra_core.spice, the own check that
+stands in for Magic's double count of the MOS terminals (`signoff/pending`,
+item contact_resistance), and `scripts/short_contacts.py` writes the earlier
+bound with those contacts joined to their wiring. The datasheet is
 `doc/datasheet.rst`.
