@@ -142,7 +142,10 @@ terminal's diffusion and contacts are counted once, from the drawn geometry
 ss_hot, 2.48 GHz, the worst corner and band edge of the capacitance-only
 rows, the quiescent current at ss_cold and the current ratio at ff_cold.
 WIRED_MARGINS `doc/wired.rst` records both ranges at every corner and band
-edge on the wired core (`make wired`).
+edge on the wired core (`make wired` at commit 0854c4d, whose sweeps still
+dwelt 15 ns a level, 24 runs and none failed): the least P1dB and PAE are
+at ss_hot, 2.48 GHz in both ranges, 8.22 dBm and 10.75% in the high range
+and 4.83 dBm in the low range.
 
 The row loadline_room simulates the intrinsic loop at every drain code at
 the sequencer's port code and reads where it closes. Its figure is the least
