@@ -23,7 +23,7 @@ loss in the network (section 7). The drain bank trims the drawn drain's own
 0.75 pF against the choke.
 
 The drawn core (pre-driver, segments, level shifters, both banks and the
-blocking capacitor) measures 372.3 by 191.3 um. The bias block and both coils
+blocking capacitor) measures 383.2 by 191.3 um. The bias block and both coils
 sit outside it.
 
 2. Pins
@@ -136,11 +136,16 @@ R4    ``signoff sim signoff/dievra.toml ctrl --corner tt,ss_hot,ss_cold,ff_cold`
       The sequencer's logic has not changed since; its codes have, and R1 reruns the bench.
 R5    ``make plots`` of 2026-12-24 05:15 UTC (``scripts/plots.py``): pout_hi and pout_lo at
       tt and ss_hot, sparams and the loadline bench at tt, all on the extracted core.
-R7    Scratch runs of 2026-12-24 on the drawn core, named where used: the transfer run and
-      the pout decks on the core extracted with wire resistance and its MOS contacts
-      joined to their wiring (design notes 3.19 and 3.22).
+R7    Scratch runs of 2026-12-24 on the drawn core, named where used: the transfer run
+      (design note 3.19).
 R8    ``make network`` of 2026-12-24 04:51 UTC (``doc/network.rst``): the output network
       at tt, ss_hot and ff_cold on the extracted core.
+R9    ``make wired`` of 2026-12-24 20:34 UTC at commit 0854c4d (``doc/wired.rst``): pout_hi
+      and pout_lo at every corner and band edge on the wired core, Magic's "rc" netlist
+      with nrd=0 and nrs=0 on every MOS, with sweeps that dwelt 15 ns a level.
+R10   ``python3 scripts/stress_record.py`` of 2026-12-24 18:44 UTC (``doc/stress.rst``):
+      the stress bench at ff_cold and pout_hi and pout_lo at ff_cold at each band edge, on
+      the core extracted with capacitance only, before M1's fingers were grouped.
 ====  =======================================================================================
 
 5.2 Table
@@ -229,17 +234,19 @@ segment A's quiescent current, the class-A peak. This is an operating point
 taken slowly, not the stage under RF drive. M2's overdrive there is 0.74 to
 0.92 V, and M1 keeps 9 mV above its saturation voltage at ss_hot.
 
-The transistor rows see the drawn core extracted with capacitance only. With
-the wiring resistance, and with the MOS contacts that Magic counts on top of
-the models' own joined to their wiring, P1dB at ss_hot, 2.48 GHz is 8.38 dBm
-in the high range and 5.04 dBm in the low range, against 9.10 and 5.77 dBm
-with capacitance only (run R7). No row judges these figures yet, and the
-item stands open in the pending list.
+The transistor rows see the drawn core extracted with capacitance only,
+except the rows marked wired, which ``signoff/core.toml`` judges on Magic's
+"rc" netlist with nrd=0 and nrs=0 on every MOS, so that each terminal's
+diffusion and contacts count once. DATASHEET_WIRED
 
 The stress bench drives both ranges at ff_cold at P1dB plus 3 dB into a 2:1
-load at four phases (``doc/stress.rst``). The off segment's M2 in the low
-range sees 5.13 V from drain to gate against its 5.5 V gate rating, the only
-device class within 10% of its rating, and row stress_off_m2_vdg holds it.
+load at four phases and measures every device and capacitor class
+(``doc/stress.rst``). The off segment's M2 sees STRESS_VDG V from drain to
+gate against its 5.5 V gate rating (run R1), the only class within 10% of
+its rating, and row stress_off_m2_vdg holds it. Every MIM stays within the
+5.0 V of cap_mim_m3_1: the upper MIM of a drain-bank section that is on
+reaches 4.318 V, and at P1dB into 50 ohm at ff_cold the drain-bank MIMs reach
+at most 3.83 V over the band (run R10).
 
 The flow's slack rows give the least slack of the routed sequencer over the
 slow view (ss_n40C_1v60) and the fast view (ff_n40C_1v95), with a 5% derate,

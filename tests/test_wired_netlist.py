@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "wired_netlist.py"
 CASES = ROOT / "tests" / "cases" / "wired_netlist"
@@ -42,31 +44,16 @@ def test_every_mos_gets_zero_nrd_and_nrs(tmp_path):
             assert new == old
 
 
-def test_garbled_value_fails(tmp_path):
-    done, output = run("garbled.spice", tmp_path)
+@pytest.mark.parametrize("case, message", [
+    ("garbled.spice", "line 4"),
+    ("truncated.spice", "not closed"),
+    ("no_mos.spice", "no MOS"),
+    ("no_resistors.spice", "no resistors"),
+])
+def test_unusable_netlist_fails(tmp_path, case, message):
+    done, output = run(case, tmp_path)
     assert done.returncode != 0
-    assert "line 4" in done.stderr
-    assert not output.exists()
-
-
-def test_truncated_netlist_fails(tmp_path):
-    done, output = run("truncated.spice", tmp_path)
-    assert done.returncode != 0
-    assert "not closed" in done.stderr
-    assert not output.exists()
-
-
-def test_netlist_without_mos_fails(tmp_path):
-    done, output = run("no_mos.spice", tmp_path)
-    assert done.returncode != 0
-    assert "no MOS" in done.stderr
-    assert not output.exists()
-
-
-def test_netlist_without_resistors_fails(tmp_path):
-    done, output = run("no_resistors.spice", tmp_path)
-    assert done.returncode != 0
-    assert "no resistors" in done.stderr
+    assert message in done.stderr
     assert not output.exists()
 
 

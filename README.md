@@ -141,8 +141,14 @@ terminal's diffusion and contacts are counted once, from the drawn geometry
 (`doc/layout_notes.rst`, section 3.1). P1dB and PAE are judged there at
 ss_hot, 2.48 GHz, the worst corner and band edge of the capacitance-only
 rows, the quiescent current at ss_cold and the current ratio at ff_cold.
-WIRED_MARGINS `doc/wired.rst` records both ranges at every corner and band
-edge on the wired core (`make wired` at commit 0854c4d, whose sweeps still
+In the run of the table the high range gives 8.19 dBm of P1dB and 10.70% PAE
+there, 0.19 dB and 0.70 points over its rows, short of the 0.5 dB and 1.5
+points aimed at, and the low range gives 4.78 dBm, 0.78 dB over its row.
+The high range's quiescent current reads 19.28 mA at ss_cold on the wired
+core against 20 mA, because the wiring of M1's sources lowers the mirror's
+output while its reference stays a schematic, and the row stands in
+`signoff/pending` with the high range's margin. `doc/wired.rst` records
+both ranges at every corner and band edge on the wired core (`make wired` at commit 0854c4d, whose sweeps still
 dwelt 15 ns a level, 24 runs and none failed): the least P1dB and PAE are
 at ss_hot, 2.48 GHz in both ranges, 8.22 dBm and 10.75% in the high range
 and 4.83 dBm in the low range.
