@@ -25,8 +25,9 @@ Rlab lab enab 10k
 Rlb  la  enb  10k
 Rlbb lab enbb 10k
 
-* Bias block
-Xbias iref vbn vcas ipd en vdd_b vdd_pa_b 0 dievra_bias
+* Bias block, with the two reference fingers that the core draws
+Xbias iref vbn vcas ipd rep_g rep_d en vdd_b vdd_pa_b 0 dievra_bias
+Xref  rep_g rep_d 0 dievra_reference
 
 * Pre-driver, input terminated
 Rin  rf_in 0 50

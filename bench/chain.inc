@@ -6,6 +6,7 @@
 
 .include $ROOT/build/ctrl/dievra_ctrl.spice
 .include $ROOT/ip/dievra_core.sp
+.include $ROOT/ip/dievra_reference.sp
 .include $ROOT/ip/dievra_analog.sp
 .include $ROOT/ip/dievra.sp
 

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 from loadline import CORE_CARD, FAILURE, BenchError, sequencer_codes  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-CORE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/ip/dievra_core\.sp\s*$", re.MULTILINE)
+# The schematic core and the reference fingers that it instantiates
+CORE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/ip/dievra_(core|reference)\.sp\s*$", re.MULTILINE)
 
 # Figures of each deck; the chain's must all be printed for the run to count
 CHAIN_FIGURES = ("ready_ns", "ichoke_ma", "codes_ok", "started", "idle_mv", "idle_step_ps",

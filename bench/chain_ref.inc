@@ -8,6 +8,7 @@
 * sixteenth of a period read it 0.025 dB high.
 
 .include $ROOT/ip/dievra_core.sp
+.include $ROOT/ip/dievra_reference.sp
 .include $ROOT/ip/dievra_analog.sp
 
 .options klu

@@ -41,9 +41,10 @@ Cpin  rf_in  0 100f
 Cpout rf_out 0 100f
 
 * Bias, core, choke and series coil
-Xbias iref vbn vcas ipd bias_en vdd vdd_pa 0 dievra_bias
-Xcore rf_in rf_out drain drain coil vbn vcas ipd bias_en seg_en0 seg_en1 dbank0
-+ dbank1 dbank2 pbank0 pbank1 vdd vdd_pa 0 dievra_core
+* The mirror reference's fingers are the core's, on rep_g and rep_d
+Xbias iref vbn vcas ipd rep_g rep_d bias_en vdd vdd_pa 0 dievra_bias
+Xcore rf_in rf_out drain drain coil vbn vcas ipd rep_g rep_d bias_en seg_en0
++ seg_en1 dbank0 dbank1 dbank2 pbank0 pbank1 vdd vdd_pa 0 dievra_core
 Xchoke vdd_pa drain dievra_coil l=6n
 Xls    coil rf_out  dievra_coil l=5n
 

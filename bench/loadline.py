@@ -39,6 +39,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|interrupted due to err
 
 CORE_CARD = re.compile(r"^\s*\.subckt\s+dievra_core\s", re.IGNORECASE | re.MULTILINE)
 
+# The schematic core and the mirror reference fingers that it instantiates
+SCHEMATIC_CORE = [f".include {ROOT / 'ip' / name}" for name in ("dievra_core.sp", "dievra_reference.sp")]
+
 RANGES = {"hi": {"seg_en1": 1}, "lo": {"seg_en1": 0}}
 
 
@@ -138,8 +141,7 @@ def deck_text(tag, seg_en1, trials, freq, folder):
     nets = {"vss": "0"}
 
     # The schematic core, unless the configuration lists the drawn core
-    core = [] if CORE_CARD.search(Path(netlist).read_text()) else \
-        [f".include {ROOT / 'ip' / 'dievra_core.sp'}"]
+    core = [] if CORE_CARD.search(Path(netlist).read_text()) else SCHEMATIC_CORE
 
     lines = [
         f"* loadline bench, {tag.replace('_', ' ')}",

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from loadline import (  # noqa: E402
-    CORE_CARD, DBANK_BITS, FAILURE, PBANK_BITS, BenchError, sequencer_codes, split_analog)
+    CORE_CARD, DBANK_BITS, FAILURE, PBANK_BITS, SCHEMATIC_CORE, BenchError, sequencer_codes,
+    split_analog)
 
 FREQS = (2.40e9, 2.44e9, 2.48e9)
 ROW = re.compile(r"^row (hi|lo) (\d) (\d) (\d) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
@@ -31,8 +32,7 @@ def deck_text():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     pins, analog = split_analog()
-    core = [] if CORE_CARD.search(Path(netlist).read_text()) else \
-        [f".include {ROOT / 'ip' / 'dievra_core.sp'}"]
+    core = [] if CORE_CARD.search(Path(netlist).read_text()) else SCHEMATIC_CORE
     logic = ["bias_en", "seg_en0", "seg_en1"] + [f"dbank{bit}" for bit in range(DBANK_BITS)] \
         + [f"pbank{bit}" for bit in range(PBANK_BITS)]
 

@@ -5,6 +5,7 @@
 * places its own sources at rf_in and rf_out.
 
 .include $ROOT/ip/dievra_core.sp
+.include $ROOT/ip/dievra_reference.sp
 .include $ROOT/ip/dievra_bias.sp
 .include $ROOT/ip/dievra_coil.sp
 .include $ROOT/ip/dievra_analog.sp

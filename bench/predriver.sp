@@ -31,7 +31,9 @@ Xpd rf_in rfd ipd en vdd_pd 0 dievra_predriver
 * Bias, reference with 1 Mohm source resistance
 Iref 0 iref dc 100u
 Rref iref 0 1Meg
-Xbias iref vbn vcas ipd en vdd vdd_pa 0 dievra_bias
+Xbias iref vbn vcas ipd rep_g rep_d en vdd vdd_pa 0 dievra_bias
+* the two reference fingers that the core draws
+Xref  rep_g rep_d 0 dievra_reference
 
 * Both segments and their choke
 Xsa drain rfd vbn vcas ena enab vdd_pa 0 dievra_segment nf1=114 nf2=86

@@ -2,7 +2,7 @@
 * dievra_bias.sp             reference mirrors and cascode bias
 * ============================================================================
 
-.subckt dievra_bias iref vbn vcas ipd en vdd vdd_pa vss
+.subckt dievra_bias iref vbn vcas ipd rep_g rep_d en vdd vdd_pa vss
 
 * Enable inverter
 XMi1 en_b en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
@@ -31,25 +31,22 @@ XMx  fx iref vss vss sky130_fd_pr__nfet_01v8 W=4.1 L=1 nf=1
 * 2.5% over iref / 2 sets 21 mA in the output stage
 XMpa fx fx vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2
 + ad=2.9 as=5.8 pd=10.58 ps=21.16
-XMpb ref fx vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
+XMpb rep_g fx vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=8
 + ad=11.6 as=14.5 pd=42.32 ps=52.9
 * Mpa, Mpb: 1 to 4 at L 1 um and 0.2 V of overdrive, so the pair adds
 * about 1% to the replica's spread and Mpb stays saturated at 1.71 V
 
-* Finger replica of M1, two unit fingers at the unit's current density
-XRs ref dr vss sky130_fd_pr__res_high_po w=0.69 l=1.3
+* Feed of the finger replica of M1, two unit fingers at the unit's current
+* density. The fingers (ip/dievra_reference.sp) are drawn in the core at the
+* end of M1's row, gate on rep_g and drain on rep_d, so that they see M1's
+* strip and via wiring; a bench without the core holds them next to this block.
+XRs rep_g rep_d vss sky130_fd_pr__res_high_po w=0.69 l=1.3
 * Rs: 0.8 kohm drops 0.16 V at 200 uA, so the replica drains sit at the
 * cascode node (vcas - Vgs2) and not at vbn
-XM1ra dr ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1rb dr ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* M1ra, M1rb: each one unit finger of M1 at 100 uA; two instances, so two
-* mismatch draws average
-XPr ref en_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XPr rep_g en_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Pr: holds vbn low while disabled
-XRv ref vbn vss sky130_fd_pr__res_high_po w=0.69 l=1.5
+XRv rep_g vbn vss sky130_fd_pr__res_high_po w=0.69 l=1.5
 * Rv: 1 kohm keeps the gate feeds' charge current off the replica drain
 
 * Cascode stack

@@ -4,8 +4,8 @@
 * The M2 drains sit alone on drain; the drain bank and Cblk sit on dtune, so
 * that an ammeter can be placed between the two pins.
 
-.subckt dievra_core rf_in rf_out drain dtune coil vbn vcas ipd bias_en seg_en0
-+ seg_en1 dbank0 dbank1 dbank2 pbank0 pbank1 vdd vdd_pa vss
+.subckt dievra_core rf_in rf_out drain dtune coil vbn vcas ipd rep_g rep_d
++ bias_en seg_en0 seg_en1 dbank0 dbank1 dbank2 pbank0 pbank1 vdd vdd_pa vss
 
 * Pre-driver
 Xpre rf_in rfd ipd bias_en vdd vss dievra_predriver
@@ -22,6 +22,12 @@ Xls_p1 pbank1  en_p1 en_p1_b vdd vdd_pa vss dievra_shifter
 * Output segments, 54 and 46 percent
 Xseg_a drain rfd vbn vcas en_sa en_sa_b vdd_pa vss dievra_segment nf1=114 nf2=86
 Xseg_b drain rfd vbn vcas en_sb en_sb_b vdd_pa vss dievra_segment nf1=96  nf2=72
+
+* Mirror reference, two unit fingers of M1
+Xref rep_g rep_d vss dievra_reference
+* ref: drawn at the end of M1's row with M1's finger pitch, strips and vias
+* down to M1's vss plate, so that on the wired netlist it sees the source
+* wiring of an M1 finger; the bias block feeds it on rep_g and rep_d
 
 * Drain bank, binary steps of about 0.055 pF
 * The output devices and their wiring hold 0.75 pF on their own, so the bank

@@ -289,11 +289,70 @@ def interleave(pairs_a, pairs_b, groups=8):
     return order
 
 
-def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
+def reference(d, length, w1, l1, ref):
+    """The mirror's unit fingers of M1 past the row's end at x = length.
+
+    A grounded dummy finger continues M1's diffusion, so that M1's last finger
+    keeps a neighbour at its pitch. The reference follows on a diffusion of
+    its own as drain, source, drain, so that its source strip carries two
+    fingers' current like an interior source strip of M1, and that strip has
+    M1's cuts up to m3 and into the m4 vss plate. The gate bar is the
+    reference's own, on top, where segment A's gate bar has ended; gate and
+    drains rise on m2 to their labels, away from the drain strap and the
+    segments' gate straps. Returns the label points and the x where the
+    reference's diffusion ends, in the stage's coordinates.
+    """
+    nf, w, l = int(ref[0]), ref[1], ref[2]
+    if nf != 2 or abs(w - w1) > 1e-6 or abs(l - l1) > 1e-6:
+        raise ValueError(f"the reference must be two fingers of M1's {w1} by {l1} um, not {ref}")
+
+    # dummy: one finger on M1's diffusion; its far strip and its gate reach
+    # the substrate tap's vss on m1, since m3 there would come too close to
+    # M1's last source strip
+    dummy = d.mos(length - 0.33, 0.0, "n", w1, l1, "T")
+    xs = dummy["strips"][1]
+    bx1, by1, bx2, by2 = dummy["bars"]["T"]
+    d.box("m1", bx1, by1, xs + 0.145, w1 + 1.6)
+    d.box("m1", xs - 0.145, w1 / 2, xs + 0.145, by2)
+
+    # reference: drain, source, drain on its own diffusion, 0.27 um on, under
+    # one n implant with the dummy
+    x0 = snap(dummy["diff"][2] + 0.27)
+    m = d.mos(x0, 0.0, "n", w1, l1, "T" * nf)
+    d.box("nsdm", dummy["diff"][2], -0.125, x0, w1 + 0.125)
+    d1, s, d2 = m["strips"]
+    strip_via(d, s, 0.3, w1 - 0.3, "m3")
+    for k in range(3):
+        y = w1 / 2 - 0.7 + k * 0.5
+        d.box("via3", s - 0.1, y, s + 0.1, y + 0.2)
+    d.box("m3", s - 0.19, 0.21, s + 0.19, w1 - 0.21)
+
+    # drains up to m2, joined above the gate bar, to the rep_d label
+    join = (w1 + 1.0, w1 + 1.3)
+    for x in (d1, d2):
+        strip_via(d, x, 0.3, w1 - 0.3, "m2")
+        d.box("m2", x - 0.13, 0.3, x + 0.13, join[1])
+    d.box("m2", d1 - 0.13, join[0], d2 + 0.13, join[1])
+    label_y = w1 + 6.0
+    d.box("m2", s - 0.13, join[0], s + 0.13, label_y + 0.3)
+
+    # gate bar out to the right, up on m2 to the rep_g label
+    bx1, by1, bx2, by2 = m["bars"]["T"]
+    xg = snap(d2 + 0.575)
+    cy = (by1 + by2) / 2
+    d.box("m1", bx1, by1, xg + 0.16, by2)
+    d.via("m1", "m2", xg - 0.075, cy - 0.075, xg + 0.075, cy + 0.075)
+    d.box("m2", xg - 0.16, cy - 0.16, xg + 0.16, label_y + 0.3)
+    return {"rep_d": (s, label_y), "rep_g": (xg, label_y), "end": m["diff"][2]}
+
+
+def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x, ref):
     """Both segments' M1 and M2 with the origin at M1's diffusion corner.
 
     m1_a and so on are (fingers, finger width, length). Segment A's M2 sits
     above M1 and segment B's below. strap_x is the local x of the drain strap.
+    ref is (fingers, finger width, length) of the mirror reference, drawn at
+    the end of M1's row.
     """
     d.at(ox, oy)
     na, nb = int(m1_a[0]), int(m1_b[0])
@@ -329,11 +388,15 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
             strip_via(d, x, 0.3, w1 - 0.3, "m2")
             d.box("m2", x - 0.13, bar_b[0], x + 0.13, w1 - 0.3)
 
-    # substrate taps along M1, joined to vss at the right end
+    # mirror reference at the end of the row
+    pins = reference(d, length, w1, l1, ref)
+
+    # substrate taps along M1 and the reference, joined to vss past the
+    # reference, clear of its gate and drain risers
     for y1, y2 in ((w1 + 1.5, w1 + 2.1), (-2.1, -1.5)):
-        d.tap(0.2, y1, length - 0.2, y2, "p")
-        d.box("m1", 0.2, y1, length + 2.5, y2)
-        d.via("m1", "m4", length + 1.6, y1 + 0.1, length + 2.2, y2 - 0.1)
+        d.tap(0.2, y1, pins["end"] + 1.5, y2, "p")
+        d.box("m1", 0.2, y1, pins["end"] + 2.6, y2)
+        d.via("m1", "m4", pins["end"] + 1.7, y1 + 0.1, pins["end"] + 2.3, y2 - 0.1)
 
     # M2 rows
     rows, buses = {}, {}
@@ -423,6 +486,8 @@ def stage(d, ox, oy, m1_a, m1_b, m2_a, m2_b, strap_x):
         straps[name] = (ox + bx1, oy + y1, ox + bx2, oy + y2)
     d.at(0, 0)
     return {"gates": gates, "length": length,
+            "rep_g": (ox + pins["rep_g"][0], oy + pins["rep_g"][1]),
+            "rep_d": (ox + pins["rep_d"][0], oy + pins["rep_d"][1]),
             "vss_plate": (ox + length + 3.0, oy - 2.6, ox + strap_x + 12.0, oy + w1 + 2.6),
             "drain": (ox + strap_x - 5.0, oy + yb - 3.5, ox + strap_x + 5.0, oy + ya + 3.5),
             "top": oy + ya + 3.5, "bottom": oy + yb - 3.5,

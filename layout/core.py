@@ -26,7 +26,7 @@ OUT = ROOT / "build" / "layout" / "dievra_core.gds"
 
 SUBCKTS = read_subckts(*(ROOT / "ip" / f"dievra_{name}.sp"
                          for name in ("core", "predriver", "segment", "capsw", "capsw_stack",
-                                      "shifter")))
+                                      "shifter", "reference")))
 CORE = sizes(SUBCKTS, "dievra_core")
 SEGMENT = {seg: sizes(SUBCKTS, "dievra_segment",
                       {"nf1": CORE[f"Xseg_{seg}"]["nf1"], "nf2": CORE[f"Xseg_{seg}"]["nf2"]})
@@ -36,6 +36,7 @@ CAPSW = {name: sizes(SUBCKTS, CORE[name]["model"],
                      {"side": CORE[name]["side"], "nfs": CORE[name]["nfs"]})
          for name in ("Xdb0", "Xdb1", "Xdb2", "Xpb0", "Xpb1")}
 PREDRIVER = sizes(SUBCKTS, "dievra_predriver")
+REFERENCE = sizes(SUBCKTS, "dievra_reference")
 
 # ----------------------------------------------------------------------------
 # Floorplan, um
@@ -178,8 +179,15 @@ def main():
     m1a, m1b = dev("a", "XM1"), dev("b", "XM1")
     length = (m1a[0] + m1b[0]) * (0.33 + m1a[2]) + 0.33
     strap_x = snap(length + 11.0)
-    st = stage(d, SX, SY, m1a, m1b, dev("a", "XM2"), dev("b", "XM2"), strap_x)
+    # the mirror reference's unit fingers, one instance each, as in M1's row
+    fingers = list(REFERENCE.values())
+    if any(f["w"] != fingers[0]["w"] or f["l"] != fingers[0]["l"] or f.get("nf", 1) != 1 for f in fingers):
+        raise SystemExit("ip/dievra_reference.sp: the fingers differ in size")
+    ref = (len(fingers), fingers[0]["w"], fingers[0]["l"])
+    st = stage(d, SX, SY, m1a, m1b, dev("a", "XM2"), dev("b", "XM2"), strap_x, ref)
     labels.append(("m5", ((st["drain"][0] + st["drain"][2]) / 2, SY), "drain"))
+    labels.append(("m2", st["rep_g"], "rep_g"))
+    labels.append(("m2", st["rep_d"], "rep_d"))
 
     g = st["gates"]
     feeds = {"a": feed(d, SX - 25.0, SY, SEGMENT["a"]),

@@ -59,7 +59,9 @@ def test_drawn_core_replaces_schematic_include(tmp_path):
     netlist.write_text("* extracted\n.subckt dievra_core rf_in rf_out\n.ends\n")
     text = chain.deck_text("t", "chain_ref.inc", [".param rhi = 1"], header, netlist)
     assert "ip/dievra_core.sp" not in text
+    assert "ip/dievra_reference.sp" not in text
     assert "$ROOT" not in text
     netlist.write_text(".subckt dievra_segment a b\n.ends\n")
     text = chain.deck_text("t", "chain_ref.inc", [".param rhi = 1"], header, netlist)
     assert "ip/dievra_core.sp" in text
+    assert "ip/dievra_reference.sp" in text

@@ -222,11 +222,13 @@ def bench_deck(folder, monkeypatch, netlist_text):
 def test_deck_includes_schematic_core_without_drawn_core(tmp_path, monkeypatch):
     deck = bench_deck(tmp_path, monkeypatch, ".subckt dievra_segment a b\n.ends\n")
     assert re.search(r"^\.include \S*ip/dievra_core\.sp$", deck, re.MULTILINE)
+    assert re.search(r"^\.include \S*ip/dievra_reference\.sp$", deck, re.MULTILINE)
 
 
 def test_deck_leaves_out_schematic_core_with_drawn_core(tmp_path, monkeypatch):
     deck = bench_deck(tmp_path, monkeypatch, "* extracted\n.subckt dievra_core rf_in rf_out\n.ends\n")
     assert "ip/dievra_core.sp" not in deck
+    assert "ip/dievra_reference.sp" not in deck
 
 
 # ----------------------------------------------------------------------------
