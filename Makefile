@@ -51,12 +51,16 @@ build/ctrl/codes.inc: rtl/ctrl.sv scripts/codes_inc.py
 test: build
 	python3 -m pytest -q tests
 	@# Configurations run side by side, so the wired core's long sweeps start
-	@# with the rest; each log is printed as its run ends, in file order.
-	@status=0; pids=""; \
+	@# with the rest; each log is printed as its run ends, in file order. The
+	@# wired core's two sweeps take two of the cores and the rest take the
+	@# others, so that no more simulations run than there are cores.
+	@status=0; pids=""; cores=$$(nproc); \
+	core_jobs=$$(( cores >= 4 ? 2 : 1 )); rest_jobs=$$(( cores > core_jobs ? cores - core_jobs : 1 )); \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
-	    signoff run -v $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	    case $$name in core) jobs=$$core_jobs ;; *) jobs=$$rest_jobs ;; esac; \
+	    signoff run -v -j $$jobs $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
 	done; \
 	for entry in $$pids; do \
 	    wait $${entry%%:*} || status=1; \

@@ -46,11 +46,14 @@ Rrng lrng range_hi 1k
 Cready ready 0 20f
 
 * Idle-window step limit
-* The corners of this pulse train are breakpoints that hold the step under
-* 20 ps for 33.6 ns from about 45 ns after ready, so the idle window resolves an
-* oscillation up to 10 GHz that the enable edges may start. It carries no
-* voltage. A train with no pulse width places no breakpoints.
-Vstep step 0 pulse(0 0 {t_fine} 10p 10p 10p 60p 560)
+* The corners of this pulse train are breakpoints 32 ps apart that hold the
+* step under 20 ps (17 ps at tt) for 33.7 ns from about 45 ns after ready, so
+* the idle window resolves an oscillation up to 10 GHz that the enable edges
+* may start. ngspice cuts the step to a tenth of the gap after each corner, so
+* corners 10 ps apart took 60% of the deck's time points; at 40 ps apart the
+* step reached 21.2 ps. It carries no voltage. A train with no pulse width
+* places no breakpoints.
+Vstep step 0 pulse(0 0 {t_fine} 32p 32p 32p 128p 263)
 Rstep step 0 1k
 
 * RF, 50 ohm source and load with 100 fF pads; the tone starts at t_tone

@@ -5,7 +5,9 @@ Dievra sequencer, synthesized netlist on transistors, both ranges
 
 .include $ROOT/build/ctrl/dievra_ctrl.spice
 .include $ROOT/build/ctrl/codes.inc
-.options klu
+* Device bypass skips the flops' transistors while their nodes stand still;
+* at ff_cold every row read the same to 0.0003 cycles, in 23% less time
+.options klu bypass=1
 
 .param tclk = 31.25n
 .param tedge = 1n
@@ -86,9 +88,10 @@ Bhalf half 0 V = {vdd/2}
 .control
 set num_threads=1
 save tx_en bias_en seg_en0 seg_en1 ready match_dhi match_phi match_dlo match_plo any_on half
-* The step is held at 1 ns because the kit's cells carry no wiring or
-* junction capacitance. At 2 ns, or with Gear integration, the counter flops
-* lose states and the waits come out short.
+* The step is held at 1 ns. At 2 ns, or with Gear integration, the counter
+* flops lost states and the waits came out short when the cells were the
+* kit's plain netlists, with no junction or inner capacitance; the extracted
+* cells were not tried at 2 ns at every corner.
 tran 0.05n 3.9u 0 1n
 
 let vth = half[0]

@@ -18,11 +18,12 @@ from measure.envelope import EnvelopeError, phasor  # noqa: E402
 # ----------------------------------------------------------------------------
 # Two-tone schedule
 # ----------------------------------------------------------------------------
-# The record holds two periods of the 20 MHz grid that the tones and their
-# third-order products lie on.
+# The record holds one period of the 20 MHz grid that the tones and their
+# third-order products lie on. The settling time is 2.3 times the longest
+# memory time constant that the model bench fits (43 ns at ss_cold).
 
-SETTLE_S = 150e-9
-RECORD_S = 100e-9
+SETTLE_S = 100e-9
+RECORD_S = 50e-9
 
 
 def two_tone_source(tone_emf):

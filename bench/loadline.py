@@ -30,7 +30,7 @@ DRIVE_STEPS     = 3
 DRIVE_TOLERANCE = 0.05
 SETTLE_NS       = 10.0
 PERIODS         = 3
-STEP_PS         = 2.0
+STEP_PS         = 4.0
 
 # A transient operating point is refused too, since C_op would come from it
 FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|interrupted due to error|timestep too small"

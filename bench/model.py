@@ -38,13 +38,13 @@ from measure.envelope import (  # noqa: E402
 
 FREQ       = 2.44e9
 LEVELS_DBM = [-36, -20, -17, -15, -14, -13, -12, -11, -10, -9]
-SETTLE_S   = 40e-9
-DWELL_S    = 10e-9
+SETTLE_S   = 10e-9
+DWELL_S    = 6e-9
 EDGE_S     = 1e-9
 WINDOW     = 4                  # periods taken at the end of each level
 STEP_FROM  = -20                # dBm, held STEP_HOLD_S before the step
 STEP_TO    = -12
-STEP_HOLD_S  = 100e-9
+STEP_HOLD_S  = 70e-9
 STEP_WATCH_S = 80e-9
 STEP_SKIP    = 8                # periods of network settling after the edge
 

@@ -10,7 +10,7 @@
 .param freq = 2.44G
 * The first level starts at the operating point, with no drive to settle from
 .param settle = 5n
-.param dwell = 10n
+.param dwell = 6n
 .param vrf_amp = 1m
 .include $ROOT/bench/pout.inc
 .end

@@ -443,6 +443,53 @@ that lists the same cells, unless a note says otherwise.
    capacitance-only runs. A step of 1 ns in the chain deck was tried and
    dropped: at tt it saved 5% and moved the chain's gain by 0.08 dB.
 
+2.25 CI within its budget
+   No clean-clone run finished after the rows on the wired core and the
+   drawn reference were added, and the scaled figures of note 2.23 left CI
+   near its 200 CPU-minutes. The benches were shortened again, each checked
+   at one corner against the committed deck in a second copy of the project
+   (``signoff sim signoff/dievra.toml BENCH --corner C -j 1``, up to ten
+   simulations side by side on the 8 cores; CPU seconds from GNU time):
+
+   * The power sweeps dwell 6 ns a level in place of 10 ns. At ss_hot,
+     2.48 GHz on the capacitance-only core P1dB read 9.001 against 9.038 dBm
+     in the high range and 5.666 against 5.740 dBm in the low range, PAE
+     12.50 against 12.57% and 8.85 against 8.98%, for 36 against 56 and 32
+     against 48 CPU seconds. The shorter dwell reads P1dB lower, as 15 to
+     10 ns did (note 2.24), so the rows err on the safe side.
+   * The model bench settles its first level 10 ns in place of 40 ns,
+     dwells 6 ns a level in place of 10 ns and holds the step's start 70 ns
+     in place of 100 ns. At ss_cold the transistor P1dB read 9.960 against
+     9.986 dBm, model_p1db 0.130 against 0.182 dB, im3_hi -38.45 against
+     -38.16 dBc and the fitted memory time constant 40.5 against 39.8 ns,
+     for 120 against 160 CPU seconds.
+   * The two-tone check settles 100 ns in place of 150 ns and records one
+     period of the 20 MHz grid in place of two. At ss_cold im3_agree read
+     2.3298 against 2.3291 dB, for 76 against 109 CPU seconds.
+   * The loadline bench steps 4 ps in place of 2 ps. At tt every loop moved
+     by at most 0.0006 (loop_hi_d3 0.0390 against 0.0396), both ranges
+     still closed at drain code 4 and loadline_room read 1, for 331 against
+     605 CPU seconds.
+   * The sequencer deck runs with ngspice's device bypass. At ff_cold every
+     sequencer row read the same to 0.0003 cycles, for 179 against 231 CPU
+     seconds. The same option in the chain decks was dropped: at tt the
+     chain read idle_mv 3.66 mV against 1.9e-5 mV, a numerical ripple that
+     fails stability_idle, and took longer (453 against 357 CPU seconds).
+   * The chain decks' idle-window train places its breakpoints 32 ps apart
+     in place of 10 ps. ngspice cuts the step to a tenth of the gap after
+     each breakpoint, so the old train gave 9,200 of the deck's 15,268 time
+     points. At tt the high range's chain read every figure as before
+     (idle_mv 1.87e-5 mV, gain 25.372 dB, gain_err_db 0.024 dB) with the
+     window's longest step 16.9 against 14.1 ps and 9,637 time points, for
+     302 against 357 CPU seconds. At 40 ps the longest step was 21.2 ps,
+     past the 21 ps at which the deck sets its figure out of bounds.
+
+   make test still runs the two configurations side by side, but now gives
+   signoff/core.toml two cores and signoff/dievra.toml the rest, so that no
+   more simulations run than there are cores. The clean clone of 03c755a
+   took 218.1 CPU-minutes on 8 cores and 175.3 held to two, so CPU time
+   grows with the load on the machine.
+
 3. Corners and the drawn core
 -----------------------------
 
@@ -819,6 +866,30 @@ that lists the same cells, unless a note says otherwise.
    unchanged (68.58 mW at tt, 20.22 mA at ss_cold, ratio at most 0.5430).
    The high range stays short of the 8.5 dBm and 11.5% aimed at. No change
    at the choke's shunt loss or at the pre-driver's compression was run.
+
+3.27 Mirror reference drawn in the core (kept)
+   Notes 3.25 and 3.26 left the reference fingers as a schematic in the bias
+   block, so on the wired core only M1 saw its source wiring. The two unit
+   fingers moved into their own cell (ip/dievra_reference.sp), which the
+   core instantiates on the new pins rep_g and rep_d, and which the bias and
+   pre-driver benches place next to the bias block. layout/blocks.py draws
+   them at the right end of M1's row, after a grounded dummy finger, as one
+   drain-source-drain device. Their shared source strip carries two fingers'
+   current like an inner strip of M1 and reaches the same m4 vss plate
+   through M1's strip vias. The redrawn core passes DRC, LVS and the
+   extraction check (``signoff run signoff/core.toml --only
+   drc,lvs,pex``), and the extracted netlists keep one device line a finger,
+   so each finger keeps its own mismatch draw. Single ``signoff sim`` runs
+   on one thread gave these figures. On the wired core the dc bench gives
+   20.13 mA at ss_cold (19.28 mA before) and a ratio of 0.5451, and 22.88 mA
+   and 0.5454 at ff_cold. The mean source rise of an M1 finger is 8.58 mV
+   and that of a reference finger 8.89 mV, so the wiring now costs 0.5% of
+   the current instead of 4.6%. On the capacitance-only core the dc bench is
+   unchanged (68.58 mW at tt, 20.22 mA at ss_cold, ratio 0.5430 at ff_cold).
+   The schematic bias bench gives 0.786 mW and the pre-driver bench an S11
+   of -23.3 dB at tt. pout_hi on the wired core at ss_hot, 2.48 GHz gives
+   8.28 dBm and 10.65%, and pout_lo 4.92 dBm, so the stage current is no
+   longer the cause of the high range's short margin.
 
 4. Layout
 ---------

@@ -12,8 +12,9 @@ against its netlists, records and a clean-clone sign-off run (section 6), and
 the change of the output network that followed was reviewed from the
 requirements and the changed plan alone (section 7). The review of the drawn
 design after that change found the MIM rating, loadline and wiring faults of
-section 8. The table below keeps each finding with its failing case, its
-severity, the fix taken or the reason for none, and the test or run of the
+section 8, and the move of the mirror reference into the core was reviewed
+from the requirements and the changed plan alone (section 9). The table
+below keeps each finding with its failing case, its severity, the fix taken or the reason for none, and the test or run of the
 project that covers it. Rows named in the last column are rows of
 ``signoff run signoff/dievra.toml`` unless they name signoff/core.toml.
 
@@ -643,3 +644,135 @@ names the test or run that now covers each.
        tests/test_wired_netlist.py (garbled, truncated, no MOS, no resistors
        and a missing netlist fail); ``make wired`` (doc/wired.rst), every
        corner and band edge of both ranges
+
+9. Review of the reference drawn in the core
+--------------------------------------------
+
+Moving the mirror's two reference fingers from the bias block into the drawn
+core (design note 3.27) changed the plan's core and bias blocks and its
+matching section. The change was reviewed by reading the requirements and the
+changed plan alone, with the kit's mismatch and metal figures, before it was
+drawn. No simulator was run for the review, and the figures it gave are
+estimates. The table keeps each case with its fix and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - A reference at the end of M1's row need not copy M1's mean source
+       potential. An end strip carries one finger's current where an inner
+       strip carries two, so the pair could correct only about 75% of the
+       loss (estimate 19.99 mA at ss_cold). A netlist that lumped vss into
+       one node would show a perfect match wherever the fingers were drawn.
+     - serious
+     - The pair is drawn drain-source-drain, so its shared source strip
+       carries two fingers' current like an inner strip, and it reaches the
+       same m4 plate through M1's strip vias. The wired netlist keeps the
+       strips and the plate as resistor networks: the mean source rise is
+       8.58 mV for an M1 finger and 8.89 mV for a reference finger.
+     - row quiescent_current_wired in signoff/core.toml (dc bench, ss_cold);
+       the source rise was read once from the wired dc run of design note
+       3.27 and is not a test
+   * - H2
+     - The drop in the shared source path scales with the range's current,
+       so the ratio of the two ranges can move on the wired core (estimate
+       0.542, and 0.552 at plus three sigma).
+     - serious
+     - The dc bench runs both ranges in one deck. On the wired core the
+       ratio is 0.5451 at ss_cold and 0.5454 at ff_cold (design note 3.27).
+       Mismatch samples run on the capacitance-only core only, because a
+       wired run takes several CPU-minutes.
+     - row current_ratio_wired in signoff/core.toml (dc bench, ff_cold); row
+       current_ratio_mismatch (10 samples at tt, capacitance only)
+   * - H3
+     - With mismatch samples in the low range alone, each sample's ratio
+       would compare a drawn low-range current with a nominal high range.
+     - serious
+     - No fix needed: the ratio rows read dc.current_ratio, which takes both
+       ranges from the same deck and so from the same draw.
+     - rows current_ratio_mismatch and quiescent_current_mismatch (dc bench,
+       10 samples at tt)
+   * - H4
+     - If the extraction merged parallel fingers into one line, they would
+       share one mismatch draw.
+     - minor
+     - The extracted and wired netlists hold one device line a finger; the
+       two reference fingers are separate lines.
+     - ``make pex`` output read once for design note 3.27; not a test
+   * - H5
+     - A swap of rep_g and rep_d might pass LVS and shift the current.
+     - minor
+     - The gate and drain of the reference are separate nets with different
+       device terminals, so swapped labels fail the port match. The
+       extracted and wired netlists keep the schematic's port order.
+     - check lvs of dievra_core; rows pdc_quiescent and quiescent_current
+       (dc bench), whose figures did not move with the change
+   * - H6
+     - A schematic copy of the fingers for benches of the bias block alone
+       could double, drop or drift from the drawn fingers.
+     - minor
+     - One cell, dievra_reference, is instantiated by the core's schematic
+       and by the bias and pre-driver benches next to the bias block. The
+       bias block holds no copy, and every bench that holds the core wires
+       rep_g and rep_d.
+     - check lvs of dievra_core (the core's copy against the drawing); rows
+       bias_power and predriver_match; tests/test_chain_bench.py and
+       tests/test_loadline.py (the schematic includes of the benches)
+   * - H7
+     - The reference nodes sit beside M1's RF gate and the cascode node, so
+       coupling could shift vbn with drive or make a loop.
+     - minor
+     - A grounded dummy finger sits between M1's last finger and the
+       reference, and rep_g and rep_d run on metal2 away from the drain
+       strap and the gate straps.
+     - rows k_hi, delta_hi, k_lo, delta_lo and the P1dB rows on the extracted
+       core (sparams and pout benches); the pout logs print the supply power
+       at each drive level
+   * - H8
+     - The row end is where edge, well and thermal gradients differ most,
+       and no model sees them.
+     - note
+     - None in simulation: the extraction writes no diffusion-length terms
+       and the models have no self-heating. The dummy finger keeps the
+       reference off the diffusion's end.
+     - not covered; unchecked
+   * - H9
+     - The wired netlist's resistors carry no temperature coefficient, so
+       metal reads about 17% low at 85 C and 29% high at -40 C (estimate
+       from the kit's metal1 coefficient).
+     - minor
+     - Not fixed. Magic writes each resistor without its layer, so the
+       netlist cannot be scaled by layer. The wired rows at ss_hot are
+       therefore optimistic by part of the wiring's cost, and the rows at
+       ss_cold pessimistic.
+     - not covered; the wired record (``make wired``, doc/wired.rst) states
+       the caveat
+   * - H10
+     - The 20 mA that the change restores is the plan's budget, not a
+       limit of the requirements, and the row it threatens is the low
+       range's current-limited P1dB.
+     - minor
+     - The quiescent current rows are own rows of the power budget and say
+       so. The low range's P1dB is judged on the wired core at ss_hot,
+       2.48 GHz, its worst corner and band edge.
+     - row p1db_lo_wired in signoff/core.toml; ``make wired``
+       (doc/wired.rst), every corner and band edge of both ranges
+   * - H11
+     - The plan's budget of 62 mW is out of date.
+     - minor
+     - The quiescent power is 68.58 mW at tt on the capacitance-only core,
+       before and after the change, against the 70 mW limit.
+     - row pdc_quiescent (dc bench, tt)
+   * - H12
+     - CI has no room for new sweeps.
+     - note
+     - The change added no sweep. Its rows come from the dc bench, which
+       takes about a CPU-minute on the wired core.
+     - CI's run time and CPU time, printed at its end

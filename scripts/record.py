@@ -20,7 +20,9 @@ SUMMARY = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 NETLISTS = {
     "c": "its extracted layout (capacitance only)",
     "wired": ("its extracted layout with wire resistance, each MOS terminal counted\n"
-              "once (Magic's \"rc\" netlist with nrd=0 nrs=0, make pex)"),
+              "once (Magic's \"rc\" netlist with nrd=0 nrs=0, make pex). Its resistors\n"
+              "hold the extraction's sheet values at every corner, with no temperature\n"
+              "coefficient, so metal reads low at the hot corners and high at the cold ones"),
 }
 
 DEFAULT_FIGURES = ["p1db_dbm", "pae_pct", "gain_ss_db", "gain_hi_db", "gain_lo_db",
