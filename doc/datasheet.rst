@@ -140,9 +140,10 @@ R7    Scratch runs of 2026-12-24 on the drawn core, named where used: the transf
       (design note 3.19).
 R8    ``make network`` of 2026-12-24 04:51 UTC (``doc/network.rst``): the output network
       at tt, ss_hot and ff_cold on the extracted core.
-R9    ``make wired`` of 2026-12-24 20:34 UTC at commit 0854c4d (``doc/wired.rst``): pout_hi
+R9    ``make wired`` of 2026-12-25 01:08 UTC at commit 7e41398 (``doc/wired.rst``): pout_hi
       and pout_lo at every corner and band edge on the wired core, Magic's "rc" netlist
-      with nrd=0 and nrs=0 on every MOS, with sweeps that dwelt 15 ns a level.
+      with nrd=0 and nrs=0 on every MOS, with the reference drawn in the core and sweeps
+      that dwell 6 ns a level.
 R10   ``python3 scripts/stress_record.py`` of 2026-12-24 18:44 UTC (``doc/stress.rst``):
       the stress bench at ff_cold and pout_hi and pout_lo at ff_cold at each band edge, on
       the core extracted with capacitance only, before M1's fingers were grouped.
@@ -237,7 +238,13 @@ taken slowly, not the stage under RF drive. M2's overdrive there is 0.74 to
 The transistor rows see the drawn core extracted with capacitance only,
 except the rows marked wired, which ``signoff/core.toml`` judges on Magic's
 "rc" netlist with nrd=0 and nrs=0 on every MOS, so that each terminal's
-diffusion and contacts count once. DATASHEET_WIRED
+diffusion and contacts count once. At ss_hot, 2.48 GHz, the worst corner and
+band edge, the high range gives 8.24 dBm of P1dB and 10.60% PAE there and the
+low range 4.88 dBm (run R1); the high range keeps 0.24 dB and 0.60 points,
+short of the 0.5 dB and 1.5 points aimed at. The quiescent current reads
+20.13 mA at ss_cold and the current ratio 0.5454 at ff_cold on the same
+netlist (run R1). ``doc/wired.rst`` gives both ranges at every corner and
+band edge (run R9).
 
 The stress bench drives both ranges at ff_cold at P1dB plus 3 dB into a 2:1
 load at four phases and measures every device and capacitor class

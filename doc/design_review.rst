@@ -635,10 +635,12 @@ names the test or run that now covers each.
        and pae_hi_wired are judged there at ss_hot, 2.48 GHz, and the
        quiescent current and current ratio at ss_cold and ff_cold. M1's
        finger pairs of segments A and B are now drawn in eight groups,
-       which brought the ratio on the wired core from 0.5578 to 0.5465. The
-       quiescent current on the wired core stays short of its row, and the
-       high range short of the 0.5 dB of P1dB margin aimed at (design notes
-       3.24 to 3.26, signoff/pending).
+       which brought the ratio on the wired core from 0.5578 to 0.5465, and the
+       mirror's reference fingers are drawn in the core beside M1, which
+       brought the quiescent current on the wired core to 20.13 mA at
+       ss_cold (design note 3.27). The high range stays short of the 0.5 dB
+       of P1dB margin aimed at (design notes 3.24 to 3.27, signoff/pending,
+       item wired_margin).
      - rows p1db_hi_wired, p1db_lo_wired, pae_hi_wired,
        quiescent_current_wired and current_ratio_wired in signoff/core.toml;
        tests/test_wired_netlist.py (garbled, truncated, no MOS, no resistors

@@ -141,17 +141,18 @@ terminal's diffusion and contacts are counted once, from the drawn geometry
 (`doc/layout_notes.rst`, section 3.1). P1dB and PAE are judged there at
 ss_hot, 2.48 GHz, the worst corner and band edge of the capacitance-only
 rows, the quiescent current at ss_cold and the current ratio at ff_cold.
-In the run of the table the high range gives 8.19 dBm of P1dB and 10.70% PAE
-there, 0.19 dB and 0.70 points over its rows, short of the 0.5 dB and 1.5
-points aimed at, and the low range gives 4.78 dBm, 0.78 dB over its row.
-The high range's quiescent current reads 19.28 mA at ss_cold on the wired
-core against 20 mA, because the wiring of M1's sources lowers the mirror's
-output while its reference stays a schematic, and the row stands in
-`signoff/pending` with the high range's margin. `doc/wired.rst` records
-both ranges at every corner and band edge on the wired core (`make wired` at commit 0854c4d, whose sweeps still
-dwelt 15 ns a level, 24 runs and none failed): the least P1dB and PAE are
-at ss_hot, 2.48 GHz in both ranges, 8.22 dBm and 10.75% in the high range
-and 4.83 dBm in the low range.
+In the run of the table the high range gives 8.24 dBm of P1dB and 10.60% PAE
+there, 0.24 dB and 0.60 points over its rows, short of the 0.5 dB and 1.5
+points aimed at (`signoff/pending`, item wired_margin), and the low range
+gives 4.88 dBm, 0.88 dB over its row. The mirror's reference fingers are
+drawn in the core beside M1 (design note 3.27), so they see the same source
+wiring, and the high range's quiescent current reads 20.13 mA at ss_cold on
+the wired core against 20 mA, with a current ratio of 0.5454 at ff_cold.
+`doc/wired.rst` records
+both ranges at every corner and band edge on the wired core (`make wired` at
+commit 7e41398, sweeps at 6 ns a level, 24 runs and none failed): the least
+P1dB and PAE are at ss_hot, 2.48 GHz in both ranges, 8.24 dBm and 10.60% in
+the high range and 4.88 dBm in the low range.
 
 The row loadline_room simulates the intrinsic loop at every drain code at
 the sequencer's port code and reads where it closes. Its figure is the least
