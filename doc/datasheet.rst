@@ -124,7 +124,7 @@ Each figure names the run that made it.
 ====  =======================================================================================
 Run   Command and netlist
 ====  =======================================================================================
-R1    ``.ci/run`` on a clean clone of commit ddf15e6 (1654 s and 185.3 CPU-minutes on 8 cores):
+R1    ``.ci/run`` on a clean clone of commit 9a51c9a (1368 s and 130.9 CPU-minutes on 8 cores):
       ``signoff run`` on ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is
       extracted with capacitance only, except in ``core.toml`` (with wire resistance); the
       bias block and the coils are schematics.
@@ -152,82 +152,95 @@ R10   ``python3 scripts/stress_record.py`` of 2026-12-24 18:44 UTC (``doc/stress
 5.2 Table
 ~~~~~~~~~
 
-The table lists every row of the sign-off configuration with its limit, the
-figure at the typical corner and the worst over the corners (and over 2.40,
-2.44 and 2.48 GHz where the row sets the frequency). Source names the
-netlist: extracted (the drawn core extracted, with the bias block and coils
-as schematics), schematic (a block bench on its own), model (the
+The table lists every row of both sign-off configurations from run R1 with
+its limit, the worst figure over the corners (and over 2.40, 2.44 and
+2.48 GHz where the row sets the frequency, and over the mismatch samples
+where it has any), where that worst figure lies and the spread of the
+figures. Source names the netlist: extracted (the drawn core extracted with
+capacitance only, with the bias block and coils as schematics), wired (the
+rows of ``signoff/core.toml``, the drawn core with wire resistance, each MOS
+terminal counted once), schematic (a block bench on its own), model (the
 real-number model fitted to the extracted core at the same corner), RTL or
-routed.
+routed. The table is written by ``python3 scripts/readme_table.py --rst``
+from the reports of run R1.
 
-===========================  ===========  ===========  ===========  =============  ==========  ===
-Row                          Limit        Typical      Worst        Where          Source      Run
-===========================  ===========  ===========  ===========  =============  ==========  ===
-p1db_hi                      >= 8 dBm     10.34        9.06         ss_hot 2.48G   extracted   R1
-p1db_lo                      >= 4 dBm     7.26         5.76         ss_hot 2.48G   extracted   R1
-pae_hi                       >= 10 %      15.31        12.63        ss_hot 2.48G   extracted   R1
-current_ratio                <= 0.55      0.5430       0.5430       ff_cold        extracted   R1
-pdc_quiescent                <= 70 mW     68.58                     tt only        extracted   R1
-gain_hi                      >= 12 dB     25.61        24.41        ss_hot         extracted   R1
-s11_hi                       <= -10 dB    -16.20       -11.31       ss_hot         extracted   R1
-s11_lo                       <= -10 dB    -18.42       -12.75       ss_hot         extracted   R1
-k_hi                         >= 1         7.50         6.82         ss_cold        extracted   R1
-delta_hi                     <= 1         0.9538       0.9608       ff_cold        extracted   R1
-k_lo                         >= 1         8.88         8.10         ss_cold        extracted   R1
-delta_lo                     <= 1         0.9521       0.9593       ff_cold        extracted   R1
-function_tt                  >= 12 dB     25.27                     tt only        extracted   R1
-function                     >= 12 dB     25.27        24.00        ss_hot         extracted   R1
-function_lo                  >= 12 dB     20.83        19.51        ss_hot         extracted   R1
-startup, startup_lo          >= 1         1.00         1.00         every corner   extracted   R1
-stability_idle               <= 1 mV      1.9e-05      1.2e-04      ss_hot         extracted   R1
-stability_idle_lo            <= 1 mV      4.7e-06      4.6e-05      ss_hot         extracted   R1
-gain_agree_hi                <= 0.5 dB    0.0830       0.2622       ss_cold        extracted   R1
-gain_agree_lo                <= 0.5 dB    0.0216       0.2254       ss_hot         extracted   R1
-codes_hi, codes_lo           >= 1         1.00         1.00         every corner   extracted   R1
-current_ratio_mismatch       <= 0.55                   0.5468       tt sample 1    extracted   R1
-gain_hi_mismatch             >= 12 dB                  25.46        tt sample 3    extracted   R1
-quiescent_current            >= 20 mA     21.88        20.22        ss_cold        extracted   R1
-quiescent_current_mismatch   >= 20 mA                  20.73        tt sample 6    extracted   R1
-p1db_lo_mismatch             >= 4 dBm                  7.07         tt sample 3    extracted   R1
-cascode_node                 <= 1.8 V     1.17         1.24         ff_cold 2.44G  extracted   R1
-choke_drop                   <= 50 mV     6.56         6.93         ff_cold        extracted   R1
-predriver_match              <= -10 dB    -23.29       -13.92       ff_cold        schematic   R1
-bias_power                   <= 1 mW      0.7855       0.9523       ff_cold        schematic   R1
-knee_overdrive               >= 0.5 V     0.8787       0.7407       ss_cold        schematic   R1
-knee_m1_saturation           >= 0 V       0.1187       8.6e-03      ss_hot         schematic   R1
-choke_rdc                    <= 1.5 ohm   0.3000       0.3000       every corner   schematic   R1
-loadline_room                >= 1         1.00                      tt only        extracted   R1
-stress_off_m2_vdg            <= 5.5 V                  5.13         ff_cold only   extracted   R1
-core_gain_hi (core.toml)     >= 12 dB                  22.37        ss_hot         extr. + R   R1
-seq_bias_wait                16 +- 0.5    16.00        15.99        ss_cold        schematic   R1
-seq_segment_wait             4 +- 0.5     4.00         4.00         ss_cold        schematic   R1
-seq_ready_wait               8 +- 0.5     8.00         8.00         ss_hot         schematic   R1
-seq_ready_wait_lo            8 +- 0.5     8.00         8.01         ss_cold        schematic   R1
-seq_codes_hi, seq_port_hi    >= 1         1.00         1.00         every corner   schematic   R1
-seq_codes_lo, seq_port_lo    >= 1         1.00         1.00         every corner   schematic   R1
-seq_range_lo, seq_reset      >= 1         1.00         1.00         every corner   schematic   R1
-im3_hi                       <= -30 dBc   -39.71       -37.23       ss_hot         model       R1
-model_p1db                   <= 0.5 dB    0.1412       0.1563       ss_cold        model       R1
-model_gain                   <= 0.5 dB    1.3e-04      2.2e-04      ss_cold        model       R1
-model_p1db_lo                <= 0.5 dB    0.1307       0.1896       ss_hot         model       R1
-model_gain_lo                <= 0.5 dB    1.2e-04      2.6e-04      ss_cold        model       R1
-im3_agree                    <= 3 dB      1.01         2.36         ss_cold        model       R1
-logic_bench                  0 failures   0                         no corners     RTL         R1
-logic_reset                  0 unknowns   0                         no corners     RTL         R1
-logic_setup                  >= 0 ns      18.93                     slow and fast  routed      R1
-logic_hold                   >= 0 ns      0.1568                    slow and fast  routed      R1
-logic_route                  0            0                         routed once    routed      R1
-p1db_hi_stretch              >= 10 dBm    10.34                     tt 2.48G       extracted   R1
-im3_1mhz_stretch             <= -35 dBc   -39.99       -37.52       ss_hot         model       R1
-===========================  ===========  ===========  ===========  =============  ==========  ===
+===================================  ===========================  ===============  =======================  ============================  =========  ======
+Row                                  Limit                        Worst            Where                    Values (count)                Source     Status
+===================================  ===========================  ===============  =======================  ============================  =========  ======
+p1db_hi                              at least 8                   9.00136 dBm      ss_hot freq=2.48G        9.0014 to 11.899 (12)         extracted  pass
+p1db_lo                              at least 4                   5.66636 dBm      ss_hot freq=2.48G        5.6664 to 8.6221 (12)         extracted  pass
+current_ratio                        at most 0.55                 0.542974         ff_cold                  0.54294 to 0.54297 (4)        extracted  pass
+pae_hi                               at least 10                  12.4973 %        ss_hot freq=2.48G        12.497 to 19.678 (12)         extracted  pass
+pdc_quiescent                        at most 70                   68.5806 mW       tt                       ..                            extracted  pass
+gain_hi                              at least 12                  24.4537 dB       ss_hot                   24.454 to 27.054 (4)          extracted  pass
+s11_hi                               at most -10                  -11.3906 dB      ss_hot                   -24.109 to -11.391 (4)        extracted  pass
+s11_lo                               at most -10                  -12.8283 dB      ss_hot                   -20.078 to -12.828 (4)        extracted  pass
+k_hi                                 at least 1                   6.89191          ss_cold                  6.8919 to 8.2788 (4)          extracted  pass
+delta_hi                             at most 1                    0.960806         ff_cold                  0.9452 to 0.96081 (4)         extracted  pass
+k_lo                                 at least 1                   8.20672          ss_cold                  8.2067 to 9.9496 (4)          extracted  pass
+delta_lo                             at most 1                    0.959281         ff_cold                  0.9433 to 0.95928 (4)         extracted  pass
+function_tt                          at least 12                  25.3722 dB       tt                       ..                            extracted  pass
+function                             at least 12                  24.0255 dB       ss_hot                   24.026 to 26.427 (4)          extracted  pass
+startup                              at least 1                   1                tt                       1 to 1 (4)                    extracted  pass
+stability_idle                       at most 1                    0.000119783 mV   ss_hot                   1.2171e-06 to 0.00011978 (4)  extracted  pass
+current_ratio_mismatch               at most 0.55                 0.547168         tt sample 6              0.53901 to 0.54717 (10)       extracted  pass
+gain_hi_mismatch                     at least 12                  25.3832 dB       tt sample 10             25.383 to 25.791 (10)         extracted  pass
+im3_hi                               at most -30                  -37.1332 dBc     ss_hot                   -42.548 to -37.133 (4)        model      pass
+model_p1db                           at most 0.5                  0.177779 dB      tt                       0.12961 to 0.17778 (4)        model      pass
+model_gain                           at most 0.5                  0.000420844 dB   ss_cold                  0.00021474 to 0.00042084 (4)  model      pass
+logic_bench                          at most 0                    0                tt                       ..                            RTL        pass
+logic_reset                          at most 0                    0                tt                       ..                            RTL        pass
+logic_setup                          at least 0                   18.9317 ns       tt                       ..                            routed     pass
+logic_hold                           at least 0                   0.156755 ns      tt                       ..                            routed     pass
+logic_route                          at most 0                    0                tt                       ..                            routed     pass
+startup_lo                           at least 1                   1                tt                       1 to 1 (4)                    extracted  pass
+stability_idle_lo                    at most 1                    4.55494e-05 mV   ss_hot                   1.1787e-07 to 4.5549e-05 (4)  extracted  pass
+function_lo                          at least 12                  19.4485 dB       ss_hot                   19.448 to 22.124 (4)          extracted  pass
+codes_hi                             at least 1                   1                tt                       1 to 1 (4)                    extracted  pass
+codes_lo                             at least 1                   1                tt                       1 to 1 (4)                    extracted  pass
+gain_agree_hi                        at most 0.5                  0.2867 dB        ss_cold                  0.0018 to 0.2867 (4)          extracted  pass
+gain_agree_lo                        at most 0.5                  0.3278 dB        ss_hot                   0.0541 to 0.3278 (4)          extracted  pass
+cascode_node                         at most 1.8                  1.23685 V        ff_cold freq=2.44G       1.0633 to 1.2369 (4)          extracted  pass
+choke_drop                           at most 50                   6.93182 mV       ff_cold                  6.0673 to 6.9318 (4)          extracted  pass
+predriver_match                      at most -10                  -13.9205 dB      ff_cold                  -23.293 to -13.921 (4)        schematic  pass
+bias_power                           at most 1                    0.9523268 mW     ff_cold                  0.63236 to 0.95233 (4)        schematic  pass
+choke_rdc                            at most 1.5                  0.3 ohm          tt                       0.3 to 0.3 (4)                schematic  pass
+seq_bias_wait                        at least 15.5, at most 16.5  15.99481 cycles  ff_cold                  15.995 to 15.997 (4)          schematic  pass
+seq_segment_wait                     at least 3.5, at most 4.5    4.002896 cycles  ff_cold                  4.0007 to 4.0029 (4)          schematic  pass
+seq_ready_wait                       at least 7.5, at most 8.5    8.003437 cycles  ss_cold                  8.002 to 8.0034 (4)           schematic  pass
+seq_ready_wait_lo                    at least 7.5, at most 8.5    8.00416 cycles   ss_cold                  8.0029 to 8.0042 (4)          schematic  pass
+seq_codes_hi                         at least 1                   1                tt                       1 to 1 (4)                    schematic  pass
+seq_port_hi                          at least 1                   1                tt                       1 to 1 (4)                    schematic  pass
+seq_codes_lo                         at least 1                   1                tt                       1 to 1 (4)                    schematic  pass
+seq_port_lo                          at least 1                   1                tt                       1 to 1 (4)                    schematic  pass
+seq_range_lo                         at least 1                   1                tt                       1 to 1 (4)                    schematic  pass
+seq_reset                            at least 1                   1                tt                       1 to 1 (4)                    schematic  pass
+loadline_room                        at least 1                   1                tt                       ..                            extracted  pass
+knee_overdrive                       at least 0.5                 0.7406989 V      ss_cold                  0.7407 to 0.91807 (4)         schematic  pass
+knee_m1_saturation                   at least 0                   0.0086104 V      ss_hot                   0.0086104 to 0.22142 (4)      schematic  pass
+quiescent_current                    at least 20                  20.2244 mA       ss_cold                  20.224 to 23.106 (4)          extracted  pass
+quiescent_current_mismatch           at least 20                  20.2599 mA       tt sample 10             20.26 to 24.11 (10)           extracted  pass
+p1db_lo_mismatch                     at least 4                   6.73984 dBm      tt freq=2.48G sample 10  6.7398 to 7.6402 (10)         extracted  pass
+model_p1db_lo                        at most 0.5                  0.265483 dB      ss_hot                   0.18342 to 0.26548 (4)        model      pass
+model_gain_lo                        at most 0.5                  0.00055166 dB    ss_cold                  0.00020434 to 0.00055166 (4)  model      pass
+im3_agree                            at most 3                    2.32977 dB       ss_cold                  0.56308 to 2.3298 (4)         model      pass
+stress_off_m2_vdg                    at most 5.5                  5.11611 V        ff_cold                  ..                            extracted  pass
+core_gain_hi (core.toml)             at least 12                  22.8435 dB       ss_hot                   22.843 to 25.626 (4)          wired      pass
+p1db_hi_wired (core.toml)            at least 8                   8.24476 dBm      ss_hot freq=2.48G        ..                            wired      pass
+p1db_lo_wired (core.toml)            at least 4                   4.88121 dBm      ss_hot freq=2.48G        ..                            wired      pass
+pae_hi_wired (core.toml)             at least 10                  10.6 %           ss_hot freq=2.48G        ..                            wired      pass
+quiescent_current_wired (core.toml)  at least 20                  20.125 mA        ss_cold                  ..                            wired      pass
+current_ratio_wired (core.toml)      at most 0.55                 0.545381         ff_cold                  ..                            wired      pass
+===================================  ===========================  ===============  =======================  ============================  =========  ======
 
-The typical column of a row that sets the frequency is the worst of the three
-frequencies at tt. Every row is met. P1dB keeps 1.06 dB in the high range and
-1.76 dB in the low range at ss_hot, 2.48 GHz, the corner that sets both, and
-both stretch rows are met. The model rows compare the model with the
-transistor sweep of the same corner at 2.44 GHz, and im3_agree compares the
-committed model's IM3 with a two-tone run of the extracted core at the same
-input (section 8).
+Every row is met. P1dB keeps 1.00 dB in the high range and 1.67 dB in the
+low range at ss_hot, 2.48 GHz, the corner that sets both, on the core
+extracted with capacitance only, and 0.24 dB and 0.88 dB on the wired core.
+Both stretch rows, which signoff prints as notes, are met: p1db_hi_stretch
+reads 10.27 dBm at tt, 2.48 GHz and im3_1mhz_stretch -37.40 dBc at ss_hot
+(run R1). The model rows compare the model with the transistor sweep of the
+same corner at 2.44 GHz, and im3_agree compares the committed model's IM3
+with a two-tone run of the extracted core at the same input (section 8).
 
 The knee rows hold a copy of segment A with its drain at the 0.5 V knee of
 the power budget while its vbn is ramped over 1 us until it carries twice
@@ -248,7 +261,7 @@ band edge (run R9).
 
 The stress bench drives both ranges at ff_cold at P1dB plus 3 dB into a 2:1
 load at four phases and measures every device and capacitor class
-(``doc/stress.rst``). The off segment's M2 sees STRESS_VDG V from drain to
+(``doc/stress.rst``). The off segment's M2 sees 5.12 V from drain to
 gate against its 5.5 V gate rating (run R1), the only class within 10% of
 its rating, and row stress_off_m2_vdg holds it. Every MIM stays within the
 5.0 V of cap_mim_m3_1: the upper MIM of a drain-bank section that is on

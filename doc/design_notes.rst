@@ -489,6 +489,12 @@ that lists the same cells, unless a note says otherwise.
    more simulations run than there are cores. The clean clone of 03c755a
    took 218.1 CPU-minutes on 8 cores and 175.3 held to two, so CPU time
    grows with the load on the machine.
+   The clean-clone run of 9a51c9a with an empty HOME took 1368 s and 130.9
+   CPU-minutes, both configurations SIGNOFF PASS. There the worst P1dB was
+   9.00 and 5.67 dBm at ss_hot, 2.48 GHz on the capacitance-only core and
+   8.24 and 4.88 dBm on the wired core, and the model's worst P1dB error was
+   0.178 dB in the high range (tt) and 0.265 dB in the low range (ss_hot),
+   against 0.156 and 0.190 dB in the clean-clone run of ddf15e6.
 
 3. Corners and the drawn core
 -----------------------------

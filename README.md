@@ -43,79 +43,103 @@ over tt and both cap corners.
 ## Results
 
 The table below gives every row of `signoff run` on `signoff/dievra.toml`
-and `signoff/core.toml` from `.ci/run` on a clean clone of commit ddf15e6,
-with an empty HOME, which took 1654 s and 185.3 CPU-minutes (user plus sys)
-on 8 cores, so a 2-core machine needs about 93 minutes for the same
-work. Both configurations ended SIGNOFF PASS, pytest passed and all
-four planted faults were caught. Typical is the tt corner (the worst of 2.40,
-2.44 and 2.48 GHz where a row sets the frequency), and Worst is the worst over
-tt, ss_hot, ss_cold and ff_cold and the band. Every bench that instantiates
-the core runs its drawn layout extracted with capacitance only (the bias
-block and coils stay schematics, which is why signoff labels such rows "on
-the schematic"), and `core_gain_hi` runs the core extracted with wire
-resistance. The model rows fit the real-number model to the extracted
-core's sweep at each corner in the same run, and im3_agree compares the
-committed model of `make model` (`doc/model.rst`) with a two-tone transient
-of the extracted core. The logic rows are the sequencer's self-checking bench
-and reset test in Icarus and the stock OpenROAD flow on sky130hd at 32 MHz,
-timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
+and `signoff/core.toml` from `.ci/run` on a clean clone of commit 9a51c9a,
+with an empty HOME, which took 1368 s and 130.9 CPU-minutes (user plus sys)
+on 8 cores, within CI's 30 minutes and 200 CPU-minutes. The 2-core time
+was not measured; at the ratio of the last run held to two cores (89
+minutes for 175.3 CPU-minutes) it would be about 66 minutes. Both
+configurations ended SIGNOFF PASS, pytest passed and all four planted faults
+were caught. Worst is the worst over tt, ss_hot, ss_cold and ff_cold and the
+band where the row sets the frequency, Values the spread over the corners,
+band edges and mismatch samples that the row judges, and Source the
+netlist: extracted (the drawn layout extracted with capacitance only, with
+the bias block and coils as schematics, which is why signoff labels such
+rows "on the schematic"), wired (`signoff/core.toml`, the drawn layout with
+wire resistance), schematic (a block bench on its own), model, RTL or
+routed. The model rows fit the real-number model to the extracted core's
+sweep at each corner in the same run, and im3_agree compares the committed
+model of `make model` (`doc/model.rst`) with a two-tone transient of the
+extracted core. The logic rows are the sequencer's self-checking bench and
+reset test in Icarus and the stock OpenROAD flow on sky130hd at 32 MHz,
+timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. The table is
+written by `python3 scripts/readme_table.py`, run in the clean clone after
+`.ci/run`, from the two runs' `report.json`.
 
-| Row | Limit | Typical | Worst | Where |
-|---|---|---|---|---|
-| p1db_hi | ≥ 8 dBm | 10.34 | 9.06 | ss_hot 2.48G |
-| p1db_lo | ≥ 4 dBm | 7.26 | 5.76 | ss_hot 2.48G |
-| pae_hi | ≥ 10 % | 15.31 | 12.63 | ss_hot 2.48G |
-| current_ratio | ≤ 0.55  | 0.5430 | 0.5430 | ff_cold |
-| pdc_quiescent | ≤ 70 mW | 68.58 | 68.58 | tt |
-| gain_hi | ≥ 12 dB | 25.61 | 24.41 | ss_hot |
-| s11_hi | ≤ -10 dB | -16.20 | -11.31 | ss_hot |
-| s11_lo | ≤ -10 dB | -18.42 | -12.75 | ss_hot |
-| k_hi | ≥ 1  | 7.50 | 6.82 | ss_cold |
-| delta_hi | ≤ 1  | 0.9538 | 0.9608 | ff_cold |
-| k_lo | ≥ 1  | 8.88 | 8.10 | ss_cold |
-| delta_lo | ≤ 1  | 0.9521 | 0.9593 | ff_cold |
-| function_tt | ≥ 12 dB | 25.27 | 25.27 | tt |
-| function | ≥ 12 dB | 25.27 | 24.00 | ss_hot |
-| function_lo | ≥ 12 dB | 20.83 | 19.51 | ss_hot |
-| startup | ≥ 1  | 1.00 | 1.00 | tt |
-| startup_lo | ≥ 1  | 1.00 | 1.00 | tt |
-| stability_idle | ≤ 1 mV | 1.9e-05 | 1.2e-04 | ss_hot |
-| stability_idle_lo | ≤ 1 mV | 4.7e-06 | 4.6e-05 | ss_hot |
-| gain_agree_hi | ≤ 0.5 dB | 0.0830 | 0.2622 | ss_cold |
-| gain_agree_lo | ≤ 0.5 dB | 0.0216 | 0.2254 | ss_hot |
-| codes_hi | ≥ 1  | 1.00 | 1.00 | tt |
-| codes_lo | ≥ 1  | 1.00 | 1.00 | tt |
-| current_ratio_mismatch | ≤ 0.55  | 0.5430 | 0.5468 | tt sample 1 |
-| gain_hi_mismatch | ≥ 12 dB | 25.61 | 25.46 | tt sample 3 |
-| quiescent_current | ≥ 20 mA | 21.88 | 20.22 | ss_cold |
-| quiescent_current_mismatch | ≥ 20 mA | 21.88 | 20.73 | tt sample 6 |
-| p1db_lo_mismatch | ≥ 4 dBm | 7.26 | 7.07 | tt 2.48G sample 3 |
-| cascode_node | ≤ 1.8 V | 1.17 | 1.24 | ff_cold 2.44G |
-| choke_drop | ≤ 50 mV | 6.56 | 6.93 | ff_cold |
-| predriver_match | ≤ -10 dB | -23.29 | -13.92 | ff_cold |
-| bias_power | ≤ 1 mW | 0.7855 | 0.9523 | ff_cold |
-| knee_overdrive | ≥ 0.5 V | 0.8787 | 0.7407 | ss_cold |
-| knee_m1_saturation | ≥ 0 V | 0.1187 | 8.6e-03 | ss_hot |
-| choke_rdc | ≤ 1.5 ohm | 0.3000 | 0.3000 | tt |
-| loadline_room | ≥ 1  | 1.00 | 1.00 | tt |
-| stress_off_m2_vdg | ≤ 5.5 V |  | 5.13 | ff_cold |
-| core_gain_hi | ≥ 12 dB |  | 22.37 | ss_hot |
-| im3_hi | ≤ -30 dBc | -39.71 | -37.23 | ss_hot |
-| model_p1db | ≤ 0.5 dB | 0.1412 | 0.1563 | ss_cold |
-| model_gain | ≤ 0.5 dB | 1.3e-04 | 2.2e-04 | ss_cold |
-| model_p1db_lo | ≤ 0.5 dB | 0.1307 | 0.1896 | ss_hot |
-| model_gain_lo | ≤ 0.5 dB | 1.2e-04 | 2.6e-04 | ss_cold |
-| im3_agree | ≤ 3 dB | 1.01 | 2.36 | ss_cold |
-| logic_bench | ≤ 0  | 0 | 0 | tt |
-| logic_reset | ≤ 0  | 0 | 0 | tt |
-| logic_setup | ≥ 0 ns | 18.93 | 18.93 | tt |
-| logic_hold | ≥ 0 ns | 0.1568 | 0.1568 | tt |
-| logic_route | ≤ 0  | 0 | 0 | tt |
-| p1db_hi_stretch | ≥ 10 dBm | 10.34 | 10.34 | tt 2.48G |
-| im3_1mhz_stretch | ≤ -35 dBc | -39.99 | -37.52 | ss_hot |
+| Row | Limit | Worst | Where | Values (count) | Source | Status |
+|---|---|---|---|---|---|---|
+| p1db_hi | at least 8 | 9.00136 dBm | ss_hot freq=2.48G | 9.0014 to 11.899 (12) | extracted | pass |
+| p1db_lo | at least 4 | 5.66636 dBm | ss_hot freq=2.48G | 5.6664 to 8.6221 (12) | extracted | pass |
+| current_ratio | at most 0.55 | 0.542974 | ff_cold | 0.54294 to 0.54297 (4) | extracted | pass |
+| pae_hi | at least 10 | 12.4973 % | ss_hot freq=2.48G | 12.497 to 19.678 (12) | extracted | pass |
+| pdc_quiescent | at most 70 | 68.5806 mW | tt |  | extracted | pass |
+| gain_hi | at least 12 | 24.4537 dB | ss_hot | 24.454 to 27.054 (4) | extracted | pass |
+| s11_hi | at most -10 | -11.3906 dB | ss_hot | -24.109 to -11.391 (4) | extracted | pass |
+| s11_lo | at most -10 | -12.8283 dB | ss_hot | -20.078 to -12.828 (4) | extracted | pass |
+| k_hi | at least 1 | 6.89191 | ss_cold | 6.8919 to 8.2788 (4) | extracted | pass |
+| delta_hi | at most 1 | 0.960806 | ff_cold | 0.9452 to 0.96081 (4) | extracted | pass |
+| k_lo | at least 1 | 8.20672 | ss_cold | 8.2067 to 9.9496 (4) | extracted | pass |
+| delta_lo | at most 1 | 0.959281 | ff_cold | 0.9433 to 0.95928 (4) | extracted | pass |
+| function_tt | at least 12 | 25.3722 dB | tt |  | extracted | pass |
+| function | at least 12 | 24.0255 dB | ss_hot | 24.026 to 26.427 (4) | extracted | pass |
+| startup | at least 1 | 1 | tt | 1 to 1 (4) | extracted | pass |
+| stability_idle | at most 1 | 0.000119783 mV | ss_hot | 1.2171e-06 to 0.00011978 (4) | extracted | pass |
+| current_ratio_mismatch | at most 0.55 | 0.547168 | tt sample 6 | 0.53901 to 0.54717 (10) | extracted | pass |
+| gain_hi_mismatch | at least 12 | 25.3832 dB | tt sample 10 | 25.383 to 25.791 (10) | extracted | pass |
+| im3_hi | at most -30 | -37.1332 dBc | ss_hot | -42.548 to -37.133 (4) | model | pass |
+| model_p1db | at most 0.5 | 0.177779 dB | tt | 0.12961 to 0.17778 (4) | model | pass |
+| model_gain | at most 0.5 | 0.000420844 dB | ss_cold | 0.00021474 to 0.00042084 (4) | model | pass |
+| logic_bench | at most 0 | 0 | tt |  | RTL | pass |
+| logic_reset | at most 0 | 0 | tt |  | RTL | pass |
+| logic_setup | at least 0 | 18.9317 ns | tt |  | routed | pass |
+| logic_hold | at least 0 | 0.156755 ns | tt |  | routed | pass |
+| logic_route | at most 0 | 0 | tt |  | routed | pass |
+| startup_lo | at least 1 | 1 | tt | 1 to 1 (4) | extracted | pass |
+| stability_idle_lo | at most 1 | 4.55494e-05 mV | ss_hot | 1.1787e-07 to 4.5549e-05 (4) | extracted | pass |
+| function_lo | at least 12 | 19.4485 dB | ss_hot | 19.448 to 22.124 (4) | extracted | pass |
+| codes_hi | at least 1 | 1 | tt | 1 to 1 (4) | extracted | pass |
+| codes_lo | at least 1 | 1 | tt | 1 to 1 (4) | extracted | pass |
+| gain_agree_hi | at most 0.5 | 0.2867 dB | ss_cold | 0.0018 to 0.2867 (4) | extracted | pass |
+| gain_agree_lo | at most 0.5 | 0.3278 dB | ss_hot | 0.0541 to 0.3278 (4) | extracted | pass |
+| cascode_node | at most 1.8 | 1.23685 V | ff_cold freq=2.44G | 1.0633 to 1.2369 (4) | extracted | pass |
+| choke_drop | at most 50 | 6.93182 mV | ff_cold | 6.0673 to 6.9318 (4) | extracted | pass |
+| predriver_match | at most -10 | -13.9205 dB | ff_cold | -23.293 to -13.921 (4) | schematic | pass |
+| bias_power | at most 1 | 0.9523268 mW | ff_cold | 0.63236 to 0.95233 (4) | schematic | pass |
+| choke_rdc | at most 1.5 | 0.3 ohm | tt | 0.3 to 0.3 (4) | schematic | pass |
+| seq_bias_wait | at least 15.5, at most 16.5 | 15.99481 cycles | ff_cold | 15.995 to 15.997 (4) | schematic | pass |
+| seq_segment_wait | at least 3.5, at most 4.5 | 4.002896 cycles | ff_cold | 4.0007 to 4.0029 (4) | schematic | pass |
+| seq_ready_wait | at least 7.5, at most 8.5 | 8.003437 cycles | ss_cold | 8.002 to 8.0034 (4) | schematic | pass |
+| seq_ready_wait_lo | at least 7.5, at most 8.5 | 8.00416 cycles | ss_cold | 8.0029 to 8.0042 (4) | schematic | pass |
+| seq_codes_hi | at least 1 | 1 | tt | 1 to 1 (4) | schematic | pass |
+| seq_port_hi | at least 1 | 1 | tt | 1 to 1 (4) | schematic | pass |
+| seq_codes_lo | at least 1 | 1 | tt | 1 to 1 (4) | schematic | pass |
+| seq_port_lo | at least 1 | 1 | tt | 1 to 1 (4) | schematic | pass |
+| seq_range_lo | at least 1 | 1 | tt | 1 to 1 (4) | schematic | pass |
+| seq_reset | at least 1 | 1 | tt | 1 to 1 (4) | schematic | pass |
+| loadline_room | at least 1 | 1 | tt |  | extracted | pass |
+| knee_overdrive | at least 0.5 | 0.7406989 V | ss_cold | 0.7407 to 0.91807 (4) | schematic | pass |
+| knee_m1_saturation | at least 0 | 0.0086104 V | ss_hot | 0.0086104 to 0.22142 (4) | schematic | pass |
+| quiescent_current | at least 20 | 20.2244 mA | ss_cold | 20.224 to 23.106 (4) | extracted | pass |
+| quiescent_current_mismatch | at least 20 | 20.2599 mA | tt sample 10 | 20.26 to 24.11 (10) | extracted | pass |
+| p1db_lo_mismatch | at least 4 | 6.73984 dBm | tt freq=2.48G sample 10 | 6.7398 to 7.6402 (10) | extracted | pass |
+| model_p1db_lo | at most 0.5 | 0.265483 dB | ss_hot | 0.18342 to 0.26548 (4) | model | pass |
+| model_gain_lo | at most 0.5 | 0.00055166 dB | ss_cold | 0.00020434 to 0.00055166 (4) | model | pass |
+| im3_agree | at most 3 | 2.32977 dB | ss_cold | 0.56308 to 2.3298 (4) | model | pass |
+| stress_off_m2_vdg | at most 5.5 | 5.11611 V | ff_cold |  | extracted | pass |
+| core_gain_hi | at least 12 | 22.8435 dB | ss_hot | 22.843 to 25.626 (4) | wired | pass |
+| p1db_hi_wired | at least 8 | 8.24476 dBm | ss_hot freq=2.48G |  | wired | pass |
+| p1db_lo_wired | at least 4 | 4.88121 dBm | ss_hot freq=2.48G |  | wired | pass |
+| pae_hi_wired | at least 10 | 10.6 % | ss_hot freq=2.48G |  | wired | pass |
+| quiescent_current_wired | at least 20 | 20.125 mA | ss_cold |  | wired | pass |
+| current_ratio_wired | at most 0.55 | 0.545381 | ff_cold |  | wired | pass |
 
-The high range keeps 1.06 dB and the low range 1.76 dB over their P1dB rows
-at the worst corner, ss_hot at 2.48 GHz (figures of this run; see the table).
+The stretch rows, which signoff prints as notes, are met in the same run:
+p1db_hi_stretch reads 10.27 dBm at tt, 2.48 GHz against 10 dBm, and
+im3_1mhz_stretch -37.40 dBc at ss_hot against -35 dBc.
+
+The high range keeps 1.00 dB and the low range 1.67 dB over their P1dB rows
+at the worst corner, ss_hot at 2.48 GHz, on the core extracted with
+capacitance only, and 0.24 dB and 0.88 dB on the wired core (figures of
+this run; see the table).
 The planted faults are the vbn pull-down on the wrong enable (caught by
 quiescent_current), the pre-driver mirror drawn with one finger of four
 (im3_hi through the model's refit), the range latched while the driver is on
@@ -125,7 +149,7 @@ The knee rows hold a copy of segment A with its drain at the 0.5 V knee and
 twice its quiescent current (bias bench, schematic blocks). The stress bench
 at ff_cold measures every device and capacitor class into a 2:1 load at four
 phases with the drive at P1dB plus 3 dB (`doc/stress.rst`, extracted core
-with capacitance only). The off segment's M2 sees STRESS_VDG V from drain to
+with capacitance only). The off segment's M2 sees 5.12 V from drain to
 gate against the 5.5 V gate rating of the 5 V device (row
 stress_off_m2_vdg), the only class within 10% of its rating. The worst MIM
 is the upper one of a drain-bank section that is on, at 4.318 V against the
