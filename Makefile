@@ -53,9 +53,11 @@ test: build
 	@# Configurations run side by side, so the wired core's long sweeps start
 	@# with the rest; each log is printed as its run ends, in file order. The
 	@# wired core's two sweeps take two of the cores and the rest take the
-	@# others, so that no more simulations run than there are cores.
+	@# others, so that no more simulations run than there are cores. Below 4
+	@# cores the wired core takes one and the rest take them all, since the
+	@# wired runs end early and a single job would then leave a core idle.
 	@status=0; pids=""; cores=$$(nproc); \
-	core_jobs=$$(( cores >= 4 ? 2 : 1 )); rest_jobs=$$(( cores > core_jobs ? cores - core_jobs : 1 )); \
+	core_jobs=$$(( cores >= 4 ? 2 : 1 )); rest_jobs=$$(( cores >= 4 ? cores - core_jobs : cores )); \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); \

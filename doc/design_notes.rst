@@ -495,6 +495,12 @@ that lists the same cells, unless a note says otherwise.
    8.24 and 4.88 dBm on the wired core, and the model's worst P1dB error was
    0.178 dB in the high range (tt) and 0.265 dB in the low range (ss_hot),
    against 0.156 and 0.190 dB in the clean-clone run of ddf15e6.
+   The first split gave each configuration one job below 4 cores. A
+   reading of the Makefile afterwards found that on a 2-core machine the
+   wired core's two runs end early, and the capacitance-only run would then
+   go on one simulation at a time with a core idle, near CI's 120 minutes.
+   Below 4 cores the capacitance-only configuration now takes every core and
+   the wired core one; the 2-core time was not measured.
 
 3. Corners and the drawn core
 -----------------------------

@@ -652,10 +652,10 @@ names the test or run that now covers each.
 
 Moving the mirror's two reference fingers from the bias block into the drawn
 core (design note 3.27) changed the plan's core and bias blocks and its
-matching section. The change was reviewed by reading the requirements and the
-changed plan alone, with the kit's mismatch and metal figures, before it was
-drawn. No simulator was run for the review, and the figures it gave are
-estimates. The table keeps each case with its fix and the test or run that
+matching section. The change was reviewed by a helper that was given the
+requirements and the changed plan alone, and that read them with the kit's
+mismatch and metal figures. No simulator was run for the review, and the
+figures it gave are estimates. The table keeps each case with its fix and the test or run that
 covers it.
 
 .. list-table::
@@ -712,10 +712,14 @@ covers it.
      - A swap of rep_g and rep_d might pass LVS and shift the current.
      - minor
      - The gate and drain of the reference are separate nets with different
-       device terminals, so swapped labels fail the port match. The
-       extracted and wired netlists keep the schematic's port order.
-     - check lvs of dievra_core; rows pdc_quiescent and quiescent_current
-       (dc bench), whose figures did not move with the change
+       device terminals, so swapped labels fail the port match: in a copy of
+       the layout with the two labels swapped, LVS reported both pins (rep_g
+       with a drain and no gate, rep_d the other way). The extracted and
+       wired netlists keep the schematic's port order.
+     - check lvs of dievra_core; planted fault layout_reference_pins in
+       signoff/core.toml (the swapped labels, which LVS must fail); rows
+       pdc_quiescent and quiescent_current (dc bench), whose figures did not
+       move with the change
    * - H6
      - A schematic copy of the fingers for benches of the bias block alone
        could double, drop or drift from the drawn fingers.

@@ -143,7 +143,8 @@ this run; see the table).
 The planted faults are the vbn pull-down on the wrong enable (caught by
 quiescent_current), the pre-driver mirror drawn with one finger of four
 (im3_hi through the model's refit), the range latched while the driver is on
-(logic_bench) and segment B's drain via stack left out (LVS of the core).
+(logic_bench), segment B's drain via stack left out (LVS of the core) and
+the labels of the mirror reference's two pins swapped (LVS of the core).
 
 The knee rows hold a copy of segment A with its drain at the 0.5 V knee and
 twice its quiescent current (bias bench, schematic blocks). The stress bench
