@@ -124,7 +124,7 @@ Each figure names the run that made it.
 ====  =======================================================================================
 Run   Command and netlist
 ====  =======================================================================================
-R1    ``.ci/run`` on a clean clone of commit 9a51c9a (1368 s and 130.9 CPU-minutes on 8 cores):
+R1    ``.ci/run`` on a clean clone of commit b589849 (1254 s and 121.5 CPU-minutes on 8 cores):
       ``signoff run`` on ``signoff/dievra.toml`` and ``signoff/core.toml``. The core is
       extracted with capacitance only, except in ``core.toml`` (with wire resistance); the
       bias block and the coils are schematics.

@@ -500,7 +500,10 @@ that lists the same cells, unless a note says otherwise.
    wired core's two runs end early, and the capacitance-only run would then
    go on one simulation at a time with a core idle, near CI's 120 minutes.
    Below 4 cores the capacitance-only configuration now takes every core and
-   the wired core one; the 2-core time was not measured.
+   the wired core one; the 2-core time was not measured. The clean clone of
+   b589849, which adds the fifth planted fault, ran with the shared folder
+   beside it in 1254 s and 121.5 CPU-minutes, with every row's figure as in
+   the run of 9a51c9a.
 
 3. Corners and the drawn core
 -----------------------------

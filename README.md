@@ -43,13 +43,15 @@ over tt and both cap corners.
 ## Results
 
 The table below gives every row of `signoff run` on `signoff/dievra.toml`
-and `signoff/core.toml` from `.ci/run` on a clean clone of commit 9a51c9a,
-with an empty HOME, which took 1368 s and 130.9 CPU-minutes (user plus sys)
-on 8 cores, within CI's 30 minutes and 200 CPU-minutes. The 2-core time
-was not measured; at the ratio of the last run held to two cores (89
-minutes for 175.3 CPU-minutes) it would be about 66 minutes. Both
-configurations ended SIGNOFF PASS, pytest passed and all four planted faults
-were caught. Worst is the worst over tt, ss_hot, ss_cold and ff_cold and the
+and `signoff/core.toml` from `.ci/run` on a clean clone of commit b589849,
+with the shared folder beside it (so the lock check ran and passed) and an
+empty HOME, which took 1254 s and 121.5 CPU-minutes (user plus sys) on 8
+cores, within CI's 30 minutes and 200 CPU-minutes. The 2-core time was not
+measured; at the ratio of the last run held to two cores (89 minutes for
+175.3 CPU-minutes) it would be about 62 minutes. Both configurations ended
+SIGNOFF PASS, pytest passed and all five planted faults were caught. The
+clean clone of 9a51c9a with nothing beside it gave the same figures in
+1368 s and 130.9 CPU-minutes. Worst is the worst over tt, ss_hot, ss_cold and ff_cold and the
 band where the row sets the frequency, Values the spread over the corners,
 band edges and mismatch samples that the row judges, and Source the
 netlist: extracted (the drawn layout extracted with capacitance only, with
