@@ -13,7 +13,7 @@ through an off-chip 6 nH choke. A pi network of a 5 nH series coil and two
 switched MIM banks presents the load to the stage. The static pin
 ``range_hi`` selects one of two ranges: the high range runs both segments for
 at least 8 dBm of output P1dB, and the low range runs segment A alone at 0.543
-of the current. A small sequencer latches the range while the driver is off,
+of the quiescent current. A small sequencer latches the range while the driver is off,
 applies the bank codes of that range and enables the bias and the segments in
 order, so the banks never switch with the stage on.
 
@@ -163,6 +163,10 @@ terminal counted once), schematic (a block bench on its own), model (the
 real-number model fitted to the extracted core at the same corner), RTL or
 routed. The table is written by ``python3 scripts/readme_table.py --rst``
 from the reports of run R1.
+current_ratio, current_ratio_mismatch and current_ratio_wired are ratios of
+the quiescent output-stage (choke) currents with no RF drive, and are not
+held at P1dB. pdc_quiescent is judged at tt alone, as the specification
+states it, so its figure bounds no other corner.
 
 ===================================  ===========================  ===============  =======================  ============================  =========  ======
 Row                                  Limit                        Worst            Where                    Values (count)                Source     Status
@@ -171,7 +175,7 @@ p1db_hi                              at least 8                   9.00136 dBm   
 p1db_lo                              at least 4                   5.66636 dBm      ss_hot freq=2.48G        5.6664 to 8.6221 (12)         extracted  pass
 current_ratio                        at most 0.55                 0.542974         ff_cold                  0.54294 to 0.54297 (4)        extracted  pass
 pae_hi                               at least 10                  12.4973 %        ss_hot freq=2.48G        12.497 to 19.678 (12)         extracted  pass
-pdc_quiescent                        at most 70                   68.5806 mW       tt                       ..                            extracted  pass
+pdc_quiescent                        at most 70                   68.5806 mW       tt only                  ..                            extracted  pass
 gain_hi                              at least 12                  24.4537 dB       ss_hot                   24.454 to 27.054 (4)          extracted  pass
 s11_hi                               at most -10                  -11.3906 dB      ss_hot                   -24.109 to -11.391 (4)        extracted  pass
 s11_lo                               at most -10                  -12.8283 dB      ss_hot                   -20.078 to -12.828 (4)        extracted  pass

@@ -17,6 +17,15 @@ ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]*?))? \((?P<limit>[^)]*)\)(?
 # netlist of each row, by the bench that it reads
 SCHEMATIC = ("seq_", "predriver_match", "bias_power", "knee_", "choke_rdc")
 
+# rows that the specification states at the typical corner alone: their figure
+# bounds no other corner, so Where says so
+TYPICAL_ONLY = ("pdc_quiescent",)
+
+
+def where(name, text):
+    text = (text or "").strip()
+    return f"{text} only" if name in TYPICAL_ONLY else text
+
 
 def source(name, config):
     if config == "core":
@@ -47,7 +56,7 @@ def rows(report, open_items):
         spread = (f"{match['least']} to {match['greatest']} ({match['count']})"
                   if match["count"] else "")
         yield (item["name"], match["limit"], f"{match['value']} {match['unit'] or ''}".strip(),
-               (match["where"] or "").strip(), spread, source(item["name"], report["name"]),
+               where(item["name"], match["where"]), spread, source(item["name"], report["name"]),
                "open" if f"{report['name']}:spec:{item['name']}" in open_items else item["status"])
 
 

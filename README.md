@@ -52,7 +52,8 @@ measured; at the ratio of the last run held to two cores (89 minutes for
 SIGNOFF PASS, pytest passed and all five planted faults were caught. The
 clean clone of 9a51c9a with nothing beside it gave the same figures in
 1368 s and 130.9 CPU-minutes. Worst is the worst over tt, ss_hot, ss_cold and ff_cold and the
-band where the row sets the frequency, Values the spread over the corners,
+band where the row sets the frequency (pdc_quiescent is judged at tt alone,
+as the specification states it, and its figure bounds no other corner), Values the spread over the corners,
 band edges and mismatch samples that the row judges, and Source the
 netlist: extracted (the drawn layout extracted with capacitance only, with
 the bias block and coils as schematics, which is why signoff labels such
@@ -66,6 +67,9 @@ reset test in Icarus and the stock OpenROAD flow on sky130hd at 32 MHz,
 timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. The table is
 written by `python3 scripts/readme_table.py`, run in the clean clone after
 `.ci/run`, from the two runs' `report.json`.
+current_ratio, current_ratio_mismatch and current_ratio_wired are ratios of
+the quiescent output-stage (choke) currents with no RF drive, and are not
+held at P1dB.
 
 | Row | Limit | Worst | Where | Values (count) | Source | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +77,7 @@ written by `python3 scripts/readme_table.py`, run in the clean clone after
 | p1db_lo | at least 4 | 5.66636 dBm | ss_hot freq=2.48G | 5.6664 to 8.6221 (12) | extracted | pass |
 | current_ratio | at most 0.55 | 0.542974 | ff_cold | 0.54294 to 0.54297 (4) | extracted | pass |
 | pae_hi | at least 10 | 12.4973 % | ss_hot freq=2.48G | 12.497 to 19.678 (12) | extracted | pass |
-| pdc_quiescent | at most 70 | 68.5806 mW | tt |  | extracted | pass |
+| pdc_quiescent | at most 70 | 68.5806 mW | tt only |  | extracted | pass |
 | gain_hi | at least 12 | 24.4537 dB | ss_hot | 24.454 to 27.054 (4) | extracted | pass |
 | s11_hi | at most -10 | -11.3906 dB | ss_hot | -24.109 to -11.391 (4) | extracted | pass |
 | s11_lo | at most -10 | -12.8283 dB | ss_hot | -20.078 to -12.828 (4) | extracted | pass |
