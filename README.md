@@ -51,10 +51,11 @@ measured; at the ratio of the last run held to two cores (89 minutes for
 175.3 CPU-minutes) it would be about 62 minutes. Both configurations ended
 SIGNOFF PASS, pytest passed and all five planted faults were caught. The
 clean clone of 9a51c9a with nothing beside it gave the same figures in
-1368 s and 130.9 CPU-minutes. Worst is the worst over tt, ss_hot, ss_cold and ff_cold and the
-band where the row sets the frequency (pdc_quiescent is judged at tt alone,
-as the specification states it, and its figure bounds no other corner), Values the spread over the corners,
-band edges and mismatch samples that the row judges, and Source the
+1368 s and 130.9 CPU-minutes. Worst is the worst over tt, ss_hot, ss_cold
+and ff_cold and the band where the row sets the frequency (pdc_quiescent is
+judged at tt alone, as the specification states it, and its figure bounds no
+other corner), Values the spread over the corners, band edges and mismatch
+samples that the row judges, and Source the
 netlist: extracted (the drawn layout extracted with capacitance only, with
 the bias block and coils as schematics, which is why signoff labels such
 rows "on the schematic"), wired (`signoff/core.toml`, the drawn layout with
