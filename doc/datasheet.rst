@@ -13,9 +13,9 @@ through an off-chip 6 nH choke. A pi network of a 5 nH series coil and two
 switched MIM banks presents the load to the stage. The static pin
 ``range_hi`` selects one of two ranges: the high range runs both segments for
 at least 8 dBm of output P1dB, and the low range runs segment A alone at 0.543
-of the quiescent current. A small sequencer latches the range while the driver
-is off, applies the bank codes of that range and enables the bias and the
-segments in order, so the banks never switch with the stage on.
+of the quiescent current (run R1). A small sequencer latches the range while
+the driver is off, applies the bank codes of that range and enables the bias
+and the segments in order, so the banks never switch with the stage on.
 
 Both ranges run on the low-loss side of the pi network, with the port bank
 near its all-off end, where the drain sees 99 to 108 ohm at 0.8 to 1.1 dB of

@@ -24,7 +24,11 @@ TYPICAL_ONLY = ("pdc_quiescent",)
 
 def where(name, text):
     text = (text or "").strip()
-    return f"{text} only" if name in TYPICAL_ONLY else text
+    if name not in TYPICAL_ONLY:
+        return text
+    if text != "tt":
+        raise SystemExit(f"{name}: judged at {text or 'no corner'!r}, not at tt alone")
+    return "tt only"
 
 
 def source(name, config):
